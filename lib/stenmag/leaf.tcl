@@ -1,0 +1,280 @@
+# MAG TEXT
+# Reading .mag text in plain Tcl lets the checks and the tests run in tclsh without Magic.
+
+proc stenmag::mag_read {path} {
+    if {![file readable $path]} {
+        error "stenmag: cannot read $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set lines [split $text \n]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "stenmag: $path is not a Magic cell"
+    }
+    set cell [dict create path $path layers {} labels {} properties {} uses {} scale 1]
+    set section {}
+    set use {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        switch -- $key {
+            magic - tech - timestamp - box {
+                if {$key eq "box" && $use ne {}} {
+                    dict set cell uses $use box [lrange $words 1 4]
+                }
+            }
+            magscale {
+                dict set cell scale [lindex $words 2]
+            }
+            rect {
+                if {![regexp {^rect -?\d+ -?\d+ -?\d+ -?\d+$} $line]} {
+                    error "stenmag: $path line $number: unreadable rect '$line'"
+                }
+                dict lappend cell layers $section [lrange $words 1 4]
+            }
+            rlabel - flabel {
+                if {$key eq "rlabel"} {
+                    lassign $words - layer x1 y1 x2 y2 - text
+                } else {
+                    lassign $words - layer - x1 y1 x2 y2
+                    set text [lindex $words end]
+                }
+                if {![string is integer -strict $x1] || ![string is integer -strict $y2]} {
+                    error "stenmag: $path line $number: unreadable label '$line'"
+                }
+                dict lappend cell labels [list $layer $x1 $y1 $x2 $y2 $text]
+            }
+            string {
+                dict set cell properties [lindex $words 1] [lrange $words 2 end]
+            }
+            use {
+                set use [lindex $words 2]
+                dict set cell uses $use [dict create cell [lindex $words 1]]
+            }
+            transform {
+                if {$use eq {}} {
+                    error "stenmag: $path line $number: transform outside a use"
+                }
+                dict set cell uses $use transform [lrange $words 1 6]
+            }
+            array - port - parameters - node - equiv - end {
+            }
+            default {
+                if {$section eq "end"} {
+                    continue
+                }
+                error "stenmag: $path line $number: unreadable line '$line'"
+            }
+        }
+    }
+    if {$section ne "end"} {
+        error "stenmag: $path has no end marker"
+    }
+    return $cell
+}
+
+proc stenmag::mag_bbox {cell} {
+    set properties [dict get $cell properties]
+    if {![dict exists $properties FIXED_BBOX]} {
+        error "stenmag: [dict get $cell path] has no FIXED_BBOX"
+    }
+    return [dict get $properties FIXED_BBOX]
+}
+
+# Port name -> list of {x y}, from the labels
+proc stenmag::mag_ports {cell} {
+    set ports [dict create]
+    foreach label [dict get $cell labels] {
+        lassign $label layer x1 y1 x2 y2 text
+        dict lappend ports $text [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    return $ports
+}
+
+# LEAVES
+proc stenmag::leaf_path {name} {
+    variable root
+    variable kit
+    return [file join $root tech $kit leaf $name.mag]
+}
+
+proc stenmag::leaf {name} {
+    set path [leaf_path $name]
+    if {![file exists $path]} {
+        error "stenmag: no leaf cell $name for kit $stenmag::kit"
+    }
+    return [mag_read $path]
+}
+
+proc stenmag::size_name {leaf w l} {
+    return [format %s_w%s_l%s $leaf [string map {. p} [format %.2f $w]] [string map {. p} [format %.2f $l]]]
+}
+
+# SIZING PLAN
+# The leaf is drawn at its base size with its contacts one x step apart and its gate contact on a y track.
+# Gates widen at the gate marks; the rest of the x pitch goes half to the source marks and half to the
+# drain marks; W grows at the width mark and the gate contact rises to the next track at the contact mark.
+proc stenmag::size_plan {name w l who} {
+    set cell [leaf $name]
+    set properties [dict get $cell properties]
+    foreach key {stenmag_base stenmag_gate stenmag_source stenmag_drain stenmag_width stenmag_contact} {
+        if {![dict exists $properties $key]} {
+            error "stenmag: leaf $name has no stretch mark $key"
+        }
+    }
+    lassign [dict get $properties stenmag_base] w0 l0
+    foreach {what value base} [list w $w $w0 l $l $l0] {
+        if {![string is double -strict $value]} {
+            error "$who: $what '$value' is not a number"
+        }
+        set n [db $value "$who: $what"]
+        if {$n < [db $base]} {
+            error "$who: $what $value um is below the leaf $name base of $base um"
+        }
+    }
+    set px [pitch x]
+    set py [pitch y]
+    set dw [expr {[db $w] - [db $w0]}]
+    set dl [expr {[db $l] - [db $l0]}]
+    set x_pitch [ceil_to [expr {$px + $dl}] $px]
+    set rest [expr {$x_pitch - $px - $dl}]
+    set rest_source [expr {($rest + 1) / 2}]
+    set rest_drain [expr {$rest / 2}]
+    set rise [expr {[ceil_to $dw $py] - $dw}]
+
+    set steps {}
+    foreach {key amount} [list stenmag_gate $dl stenmag_source $rest_source stenmag_drain $rest_drain] {
+        foreach line [dict get $properties $key] {
+            lappend steps [list x $line $amount]
+        }
+    }
+    lappend steps [list y [dict get $properties stenmag_width] $dw]
+    lappend steps [list y [dict get $properties stenmag_contact] $rise]
+    # Apply from the far side in, so that every line is still where the leaf has it.
+    set steps [lsort -decreasing -integer -index 1 [lsort -index 0 $steps]]
+
+    lassign [mag_bbox $cell] bx1 by1 bx2 by2
+    set grow_x 0
+    set grow_y 0
+    foreach step $steps {
+        lassign $step axis line amount
+        if {$axis eq "x"} {
+            incr grow_x $amount
+        } else {
+            incr grow_y $amount
+        }
+    }
+    set ports [dict create]
+    dict for {port places} [mag_ports $cell] {
+        foreach place $places {
+            dict lappend ports $port [moved $place $steps]
+        }
+    }
+    return [dict create leaf $name name [size_name $name $w $l] w $w l $l steps $steps \
+                bbox [list $bx1 $by1 [expr {$bx2 + $grow_x}] [expr {$by2 + $grow_y}]] ports $ports]
+}
+
+proc stenmag::moved {place steps} {
+    lassign $place x y
+    set nx $x
+    set ny $y
+    foreach step $steps {
+        lassign $step axis line amount
+        if {$axis eq "x" && $x > $line} {
+            incr nx $amount
+        } elseif {$axis eq "y" && $y > $line} {
+            incr ny $amount
+        }
+    }
+    return [list $nx $ny]
+}
+
+# Ports of a plan or a leaf that are off the li1 and met1 tracks
+proc stenmag::off_track {ports} {
+    set px [track_pitch li1]
+    set py [track_pitch met1]
+    set off {}
+    dict for {port places} $ports {
+        foreach place $places {
+            lassign $place x y
+            if {$x % $px != 0 || $y % $py != 0} {
+                lappend off "$port at [um $x] [um $y]"
+            }
+        }
+    }
+    return $off
+}
+
+# SIZED COPIES (Magic)
+proc stenmag::leaf_sized {name w l who} {
+    set plan [size_plan $name $w $l $who]
+    if {[set off [off_track [dict get $plan ports]]] ne {}} {
+        error "$who: w $w l $l puts [join $off {, }] off its track"
+    }
+    set sized [dict get $plan name]
+    if {[lsearch -exact [cellname list allcells] $sized] >= 0} {
+        return $plan
+    }
+
+    load [leaf_path $name] -silent
+    lassign [dict get $plan bbox] - - far_x far_y
+    foreach step [dict get $plan steps] {
+        lassign $step axis line amount
+        if {$amount == 0} {
+            continue
+        }
+        if {$axis eq "x"} {
+            box values ${line}i -100i [expr {$far_x + 100}]i [expr {$far_y + 100}]i
+            select area
+            stretch right ${amount}i
+        } else {
+            box values -100i ${line}i [expr {$far_x + 100}]i [expr {$far_y + 100}]i
+            select area
+            stretch up ${amount}i
+        }
+        select clear
+    }
+    foreach key {stenmag_gate stenmag_source stenmag_drain stenmag_width stenmag_contact} {
+        property $key {}
+    }
+    property stenmag_size "$w $l"
+    set_bbox [dict get $plan bbox]
+    save_cell $sized
+    return $plan
+}
+
+# Saving by a path would name the cell by that path, so save from inside build/mag.
+proc stenmag::save_cell {name} {
+    variable build
+    set folder [file join $build mag]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    try {
+        save $name
+    } finally {
+        cd $here
+    }
+}
+
+# Magic's property command reads FIXED_BBOX in lambda, two internal units at magscale 1 2.
+proc stenmag::set_bbox {bbox} {
+    set lambda {}
+    foreach value $bbox {
+        if {$value % 2} {
+            error "stenmag: bounding box $bbox is not on the lambda grid"
+        }
+        lappend lambda [expr {$value / 2}]
+    }
+    property FIXED_BBOX $lambda
+}

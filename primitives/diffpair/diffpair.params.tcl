@@ -1,0 +1,9 @@
+dict create \
+    device nfet_01v8 \
+    w 0.5 \
+    l 0.5 \
+    units 4 \
+    fingers 2 \
+    pattern cc \
+    dummies 1 \
+    ring p

@@ -32,12 +32,12 @@ proc stenmag::rule {args} {
 # UNITS
 # Layout coordinates are integers in Magic's internal unit, 5 nm with magscale 1 2.
 
-proc stenmag::db {um {what value}} {
+proc stenmag::db {um {what "stenmag: value"}} {
     set step [rule grid db]
     set n [expr {$um / $step}]
     set whole [expr {round($n)}]
     if {abs($n - $whole) > 1e-6} {
-        error "stenmag: $what $um um is not on the [expr {$step * 1000}] nm grid"
+        error "$what $um um is not on the [format %g [expr {$step * 1000}]] nm grid"
     }
     return $whole
 }

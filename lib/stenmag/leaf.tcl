@@ -161,7 +161,7 @@ proc stenmag::size_plan {name w l who} {
     lappend steps [list y [dict get $properties stenmag_width] $dw]
     lappend steps [list y [dict get $properties stenmag_contact] $rise]
     # Apply from the far side in, so that every line is still where the leaf has it.
-    set steps [lsort -decreasing -integer -index 1 [lsort -index 0 $steps]]
+    set steps [lsort -index 0 [lsort -decreasing -integer -index 1 $steps]]
 
     lassign [mag_bbox $cell] bx1 by1 bx2 by2
     set grow_x 0

@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+PRIMITIVES = diffpair
+LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl $(wildcard tech/sky130/leaf/*.mag) scripts/build_primitive.tcl
+VIEWS = $(foreach cell,$(PRIMITIVES),build/views/$(cell))
+
+.PHONY: all views unit signoff test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: views
+
+views: $(VIEWS)
+
+# One Magic run writes every view of a primitive: mag, GDS, LEF, extracted SPICE and pin list.
+build/views/%: primitives/$$*/$$*.spice primitives/$$*/$$*.params.tcl $(LIBRARY)
+	@mkdir -p build/views build/log
+	@STENMAG_PRIMITIVE=$* STENMAG_CELL=$* $(MAGIC) scripts/build_primitive.tcl > build/log/$*.log 2>&1 \
+		|| { tail -n 20 build/log/$*.log; echo "make: building $* failed, see build/log/$*.log"; exit 1; }
+	@for view in gds/$*.gds lef/$*.lef spice/$*.spice pins/$*.pins mag/$*.mag; do \
+		test -s build/$$view || { echo "make: $* wrote no build/$$view"; exit 1; }; done
+	@touch $@
+	@echo "built $*"
+
+unit: views
+	@bash tests/run
+
+signoff: views
+	signoff run signoff/primitives.toml
+	signoff run signoff/column16.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+.subckt diffpair DA DB GA GB S VSS
+XA1 DA GA S VSS sky130_fd_pr__nfet_01v8 l=0.5
+.ends

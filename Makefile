@@ -1,5 +1,8 @@
-PDK_ROOT ?= /opt/pdk
+SHELL = /bin/bash
 PDK ?= sky130A
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)),)
+$(error PDK_ROOT must name the folder that holds $(PDK))
+endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 PRIMITIVES = diffpair
@@ -12,7 +15,8 @@ VIEWS = $(foreach cell,$(PRIMITIVES),build/views/$(cell))
 
 all: views
 
-views: $(VIEWS)
+views:
+	@TIMEFORMAT='step views: %0R s'; time $(MAKE) --no-print-directory $(VIEWS)
 
 # One Magic run writes every view of a primitive: mag, GDS, LEF, extracted SPICE and pin list.
 build/views/%: primitives/$$*/$$*.spice primitives/$$*/$$*.params.tcl $(LIBRARY)
@@ -24,12 +28,13 @@ build/views/%: primitives/$$*/$$*.spice primitives/$$*/$$*.params.tcl $(LIBRARY)
 	@touch $@
 	@echo "built $*"
 
+# Each step prints its wall time, so the CI log shows where the hour goes.
 unit: views
-	@bash tests/run
+	@TIMEFORMAT='step unit tests: %0R s'; time bash tests/run
 
 signoff: views
-	signoff run signoff/primitives.toml
-	signoff run signoff/column16.toml
+	@TIMEFORMAT='step signoff primitives: %0R s'; time signoff run signoff/primitives.toml
+	@TIMEFORMAT='step signoff column16: %0R s'; time signoff run signoff/column16.toml -v
 
 test: unit signoff
 

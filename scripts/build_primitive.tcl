@@ -1,5 +1,3 @@
-# Run by make inside Magic: STENMAG_PRIMITIVE and STENMAG_CELL name the request.
-
 set status 0
 if {[catch {
     set root [pwd]

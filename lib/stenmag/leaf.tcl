@@ -12,7 +12,8 @@ proc stenmag::mag_read {path} {
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "stenmag: $path is not a Magic cell"
     }
-    set cell [dict create path $path layers {} labels {} properties {} uses {} scale 1]
+    set cell [dict create path $path labels {} properties {} uses {} scale 1]
+    set layers [dict create]
     set section {}
     set use {}
     set number 0
@@ -40,7 +41,7 @@ proc stenmag::mag_read {path} {
                 if {![regexp {^rect -?\d+ -?\d+ -?\d+ -?\d+$} $line]} {
                     error "stenmag: $path line $number: unreadable rect '$line'"
                 }
-                dict lappend cell layers $section [lrange $words 1 4]
+                dict lappend layers $section [lrange $words 1 4]
             }
             rlabel - flabel {
                 if {$key eq "rlabel"} {
@@ -80,6 +81,7 @@ proc stenmag::mag_read {path} {
     if {$section ne "end"} {
         error "stenmag: $path has no end marker"
     }
+    dict set cell layers $layers
     return $cell
 }
 

@@ -1,0 +1,124 @@
+Design review
+=============
+
+We keep here the faults found in the plan before design work, with the second review's cases, and how the project covers each. The plan's own account is the design review of the stenmag plan. A test marked "not yet" has a row in ``signoff/pending`` until it exists.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 1
+     - One reference driver for four units left ``REF`` one LSB behind ``TOP`` at ss, -40 C, so k = 7 at m = 2 decided 1.
+     - high
+     - Each row drives its own ``REF`` unit through its own ``EN`` buffer and gate pair.
+     - ``mac`` settling error at ss_cold and ss_hot below 0.1 LSB (``settle_error``), decisions at every corner (``wrong_decisions``).
+     - not yet
+   * - 2
+     - A switch primitive for every device gave about 3500 um2 for the column against 2000 um2.
+     - high
+     - The ``switch`` primitive shares diffusion within one row, with dummies and taps at the row ends only. A ``cim_row`` fits under its two MiM units at a 4.48 um pitch.
+     - ``cim_row.area_um2`` at its first sign-off, then the locked ``area`` row.
+     - not yet
+   * - 3
+     - The reference gate pair had no complement of ``TH``, so half of it floated, and LVS passed it.
+     - high
+     - Four inverter pairs drive ``TH[3:0]`` and the complements.
+     - ``mac`` runs TH = 0011 and 1100 and checks ``REF`` in both.
+     - not yet
+   * - 4
+     - Doubling one unit of four shifted the offset by only 10 mV to 20 mV, and the whole device at double W moved the trip point outside a +-40 mV ramp.
+     - high
+     - The fault doubles W on every unit of one input device. The offset bench bisects over +-150 mV down to 0.5 mV.
+     - The ``offset_double_w`` fault, and a bench case with a 60 mV source in one input.
+     - not yet
+   * - 5
+     - A 10 uA standing bias took 29 % of the energy limit and left no margin.
+     - high
+     - No bias port. The tail mirror's reference branch draws from ``VDD`` only while ``EVAL`` is high. The bench counts every source.
+     - ``energy`` deck, with its total compared once with the hand sum.
+     - not yet
+   * - 6
+     - Stretching the unit put contacts between tracks.
+     - high
+     - The exact W and L are drawn and the remainder to the next track is padded in source, drain and gate extension. A size that cannot be padded is refused.
+     - ``tests/sizing.test.tcl`` and ``tests/sizing.magic.tcl`` at L = 0.5 and W = 2.0, with a refused size. The grid check on the pair comes with the checks.
+     - sizing yes, grid check not yet
+   * - 7
+     - Every latch powered up at its metastable point, and a drifting output looked like a decision.
+     - medium
+     - Benches write every row first, and every timed evaluation follows one with the opposite result. The timing measure fails when ``OUT`` is not at a rail before the edge.
+     - ``mac`` prints ``OUT`` before each timed edge, and a case without the priming evaluation must fail.
+     - not yet
+   * - 8
+     - A ring check that reads only geometry passed ``ring P`` and a ring procedure that returned early.
+     - medium
+     - Every params value is checked against its table, and the ring kind is written into the cell as ``stenmag_ring``.
+     - ``tests/params.test.tcl`` refuses ``ring P``. The ``rings`` check with the deleted-segment and early-return faults.
+     - params yes, rings not yet
+   * - 9
+     - Separate benches summed to about 98 minutes of simulation on two cores.
+     - high
+     - One ``mac`` deck per corner, a 9-cycle offset bisection, a 4-row column for the pattern test, shared-diffusion rows, one ngspice thread.
+     - The CI log prints each step's wall time. A timed full column16 run is recorded here once the column exists.
+     - step times yes, column run not yet
+   * - 10
+     - The 16 fF parasitic budget on ``TOP`` gave 5.7 % gain error at cap low.
+     - medium
+     - The budget is 14 fF, and the ``TOP`` trunk runs on met4 over its own units.
+     - The ``gain_error`` row at ff_cold and ff_hot, and the INL reference compared with ``mac`` at one point.
+     - not yet
+
+Second review
+-------------
+
+The three cases below concern the column, which is not built yet. Nothing has been simulated for them. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml`` that stays pending until its bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - #
+     - Case
+     - Rule
+     - Row
+     - Exists
+   * - 11
+     - No bench evaluates a weight of 0 under a high input, so a ``TOP`` unit whose ``VSS`` side never turns on passes every row.
+     - ``mac`` repeats k = 4m - 1 and 4m + 1 with every ``IN`` high and the weights setting k, and compares ``V(TOP)`` with the input-driven sweep.
+     - ``weight_decisions``, ``weight_transfer``
+     - not yet
+   * - 12
+     - With ``EVAL`` low the tail mirror's gate floats down, so the first evaluation after an idle spell starts slower than any timed one.
+     - An NMOS device pulls the mirror gate to ``VSS`` while ``EVAL`` is low. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
+     - ``idle_decision_time``
+     - not yet
+   * - 13
+     - Offset is measured only at the m = 2 common mode, although m = 3 is supported and leaves the input pair less gain.
+     - ``offset`` bisects at the m = 2 and the m = 3 common modes for every sample, and the worse mean plus 3 sigma is held to the limit.
+     - ``offset_m3``
+     - not yet
+
+Found in design
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Case
+     - Action
+     - Row
+   * - 14
+     - The plan's Pelgrom estimate puts the 2 um2-per-side pair below 20 mV at 3 sigma. The primitives sign-off run measures 23.1 mV (mean plus 3 sigma, 30 samples, tt) on the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um.
+     - The comparator's input pair must use wider fingers or more area. The diffpair datasheet gives the finger-width probe.
+     - ``diffpair_random_offset``, pending

@@ -1,0 +1,45 @@
+# stenmag
+
+stenmag is a Tcl package that runs inside Magic 8.3. It tiles hand-drawn sky130 leaf cells into the ALIGN set of analog layout primitives on a placement grid, and it will assemble from them a 16-row charge-domain compute-in-memory column. The primitives and the column are signed off after extraction.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every primitive's layout and views into `build/` |
+| `make test` | runs every test in `tests/` and both sign-off runs |
+
+Both need `PDK_ROOT` set to the folder that holds `sky130A`. `.ci/run` is what CI runs. It installs the system packages it needs, checks for the tools below and calls `make test`.
+
+## Tools
+
+The project needs Magic, netgen, KLayout, ngspice and `signoff`, the sign-off command of this workplace. `signoff` judges DRC, LVS, extraction, LEF and the specification table; the project writes none of these checks. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `lib/stenmag/` | the package: grid, leaf, place, ring, route, build, export |
+| `tech/sky130/` | the rules dict and the hand-drawn leaf cells |
+| `primitives/` | one folder for each reference instance, with its params and SPICE subcircuit |
+| `benches/` | ngspice decks for sign-off and characterisation |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `lef/`, `pins/` | committed LEF and pin lists, compared with each rebuild |
+| `tests/` | the test runner, its tests and their cases |
+| `doc/` | design notes, the design review table and datasheets |
+
+## Using the package
+
+Inside Magic, from the project's root:
+
+```tcl
+lappend auto_path lib
+package require stenmag
+addpath tech/sky130/leaf
+addpath build/mag
+set params [source primitives/diffpair/diffpair.params.tcl]
+set pins [stenmag::diffpair diffpair $params primitives/diffpair/diffpair.spice]
+stenmag::export diffpair $pins
+```
+
+`scripts/build_primitive.tcl` does this for one primitive inside Magic and writes its views.

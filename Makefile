@@ -5,11 +5,15 @@ $(error PDK_ROOT must name the folder that holds $(PDK))
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-PRIMITIVES = diffpair
+# Reference instances as cell:primitive, with their sources in primitives/PRIMITIVE/
+REFERENCES = diffpair:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
+	switch:switch dummy:dummy decap:decap
+CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
+primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))
 LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl $(wildcard tech/sky130/leaf/*.mag) scripts/build_primitive.tcl
-VIEWS = $(foreach cell,$(PRIMITIVES),build/views/$(cell))
+VIEWS = $(foreach cell,$(CELLS),build/views/$(cell))
 
-.PHONY: all views unit signoff test clean
+.PHONY: all views unit check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -19,9 +23,9 @@ views:
 	@TIMEFORMAT='step views: %0R s'; time $(MAKE) --no-print-directory $(VIEWS)
 
 # One Magic run writes every view of a primitive: mag, GDS, LEF, extracted SPICE and pin list.
-build/views/%: primitives/$$*/$$*.spice primitives/$$*/$$*.params.tcl $(LIBRARY)
+build/views/%: primitives/$$(call primitive_of,$$*)/$$*.spice primitives/$$(call primitive_of,$$*)/$$*.params.tcl $(LIBRARY)
 	@mkdir -p build/views build/log
-	@STENMAG_PRIMITIVE=$* STENMAG_CELL=$* $(MAGIC) scripts/build_primitive.tcl > build/log/$*.log 2>&1 \
+	@STENMAG_PRIMITIVE=$(call primitive_of,$*) STENMAG_CELL=$* $(MAGIC) scripts/build_primitive.tcl > build/log/$*.log 2>&1 \
 		|| { tail -n 20 build/log/$*.log; echo "make: building $* failed, see build/log/$*.log"; exit 1; }
 	@for view in gds/$*.gds lef/$*.lef spice/$*.spice pins/$*.pins mag/$*.mag; do \
 		test -s build/$$view || { echo "make: $* wrote no build/$$view"; exit 1; }; done
@@ -32,11 +36,17 @@ build/views/%: primitives/$$*/$$*.spice primitives/$$*/$$*.params.tcl $(LIBRARY)
 unit: views
 	@TIMEFORMAT='step unit tests: %0R s'; time bash tests/run
 
+check: views
+	@TIMEFORMAT='step layout checks: %0R s'; time { status=0; \
+		for check in grid centroid dummies rings; do \
+			tclsh checks/$$check.tcl $(foreach cell,$(CELLS),build/mag/$(cell).mag) || status=1; done; \
+		exit $$status; }
+
 signoff: views
 	@TIMEFORMAT='step signoff primitives: %0R s'; time signoff run signoff/primitives.toml
 	@TIMEFORMAT='step signoff column16: %0R s'; time signoff run signoff/column16.toml -v
 
-test: unit signoff
+test: unit check signoff
 
 clean:
 	rm -rf build

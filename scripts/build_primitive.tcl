@@ -7,9 +7,9 @@ if {[catch {
     addpath [file join $root build mag]
     set primitive $env(STENMAG_PRIMITIVE)
     set cellname $env(STENMAG_CELL)
-    set folder [file join $root primitives $cellname]
+    set folder [file join $root primitives $primitive]
     set params [source [file join $folder $cellname.params.tcl]]
-    set pins [stenmag::$primitive $cellname $params [file join $folder $cellname.spice]]
+    set pins [stenmag::primitive $primitive $cellname $params [file join $folder $cellname.spice]]
     stenmag::export $cellname $pins
 } problem]} {
     puts stderr "error: $problem"

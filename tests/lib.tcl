@@ -1,10 +1,8 @@
-# Shared by the test files: load the package without Magic, and report each case on a line.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 lappend auto_path [file join $root lib]
 namespace eval stenmag {}
-foreach part {grid leaf place ring route build export} {
+foreach part {grid leaf place ring route build primitives export} {
     source [file join $root lib stenmag $part.tcl]
 }
 

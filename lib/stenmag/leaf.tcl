@@ -129,10 +129,14 @@ proc stenmag::size_name {leaf w l} {
 proc stenmag::size_plan {name w l who} {
     set cell [leaf $name]
     set properties [dict get $cell properties]
-    foreach key {stenmag_base stenmag_gate stenmag_source stenmag_drain stenmag_width stenmag_contact} {
+    foreach key {stenmag_base stenmag_width stenmag_contact} {
         if {![dict exists $properties $key]} {
             error "stenmag: leaf $name has no stretch mark $key"
         }
+    }
+    set along_x [expr {[dict exists $properties stenmag_gate] + [dict exists $properties stenmag_source] + [dict exists $properties stenmag_drain]}]
+    if {$along_x % 3} {
+        error "stenmag: leaf $name needs all or none of the stretch marks stenmag_gate, stenmag_source and stenmag_drain"
     }
     lassign [dict get $properties stenmag_base] w0 l0
     foreach {what value base} [list w $w $w0 l $l $l0] {
@@ -148,6 +152,9 @@ proc stenmag::size_plan {name w l who} {
     set py [pitch y]
     set dw [expr {[db $w] - [db $w0]}]
     set dl [expr {[db $l] - [db $l0]}]
+    if {$along_x == 0 && $dl != 0} {
+        error "$who: l $l um differs from the fixed gate length $l0 um of the leaf $name"
+    }
     set x_pitch [ceil_to [expr {$px + $dl}] $px]
     set rest [expr {$x_pitch - $px - $dl}]
     set rest_source [expr {($rest + 1) / 2}]
@@ -156,8 +163,10 @@ proc stenmag::size_plan {name w l who} {
 
     set steps {}
     foreach {key amount} [list stenmag_gate $dl stenmag_source $rest_source stenmag_drain $rest_drain] {
-        foreach line [dict get $properties $key] {
-            lappend steps [list x $line $amount]
+        if {[dict exists $properties $key]} {
+            foreach line [dict get $properties $key] {
+                lappend steps [list x $line $amount]
+            }
         }
     }
     lappend steps [list y [dict get $properties stenmag_width] $dw]

@@ -4,7 +4,7 @@
 namespace eval stenmag {
     variable vias {}
     variable magic_type [dict create li1 locali met1 metal1 met2 metal2 met3 metal3 met4 metal4 \
-                             mcon viali via1 via1 via2 via2 via3 via3]
+                             mcon viali via1 via1 via2 via2 via3 via3 nwell nwell]
     # Magic writes cuts inset by this border from the via area it is given, so the area is drawn larger
     # by the border on every side (sky130A.tech, cifoutput squares-grid).
     variable magic_border [dict create mcon 0 via1 11 via2 8 via3 12]

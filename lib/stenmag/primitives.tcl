@@ -1,0 +1,348 @@
+# BY NAME
+# The switch primitive's proc is switch_row: a proc named switch would hide Tcl's switch inside the namespace.
+
+proc stenmag::primitive {name cellname params subckt} {
+    set procs [dict create diffpair diffpair mirror mirror cascode cascode crosspair crosspair \
+                   decap decap dummy dummy switch switch_row]
+    if {![dict exists $procs $name]} {
+        error "$name $cellname: no such primitive"
+    }
+    return [[dict get $procs $name] $cellname $params $subckt]
+}
+
+# UNIT PRIMITIVES
+# Each device is a dict of drain, gate, source and body nets, numbered as the pattern numbers them.
+
+proc stenmag::unit_bands {params rows devices who} {
+    set kinds [body_leaves [dict get $params device]]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set unit [leaf_sized [dict get $kinds unit] $w $l $who]
+    set dummy [leaf_sized [dict get $kinds dummy] $w $l $who]
+    set tap [tap_plan [dict get $kinds tap]]
+    set body [dict get [lindex $devices 0] body]
+    set per_unit [expr {[dict exists $params fingers] ? [dict get $params fingers] / 2 : 1}]
+    set dummies [expr {[dict exists $params dummies] ? [dict get $params dummies] : 0}]
+
+    set ends {}
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend ends [leaf_item dummy $dummy [dict create B $body]]
+    }
+    set drains {}
+    set gates {}
+    set sources {}
+    foreach device $devices {
+        lappend drains [dict get $device drain]
+        lappend gates [dict get $device gate]
+        lappend sources [dict get $device source]
+    }
+    set below [unique [concat [lreverse $drains] [list $body] $sources]]
+
+    set bands {}
+    foreach row [lreverse $rows] {
+        set items [list [leaf_item tap $tap [dict create B $body]] {*}$ends]
+        foreach index $row {
+            set device [lindex $devices $index]
+            set nets [dict create S [dict get $device source] D [dict get $device drain] G [dict get $device gate]]
+            for {set i 0} {$i < $per_unit} {incr i} {
+                lappend items [leaf_item unit $unit $nets unit$index]
+            }
+        }
+        lappend items {*}$ends [leaf_item tap $tap [dict create B $body]]
+        lappend bands [dict create device [dict get $params device] body $body items $items \
+                           below $below above [unique $gates]]
+    }
+    return $bands
+}
+
+# Read and check the subcircuit against the params, and return its devices in subcircuit order
+proc stenmag::unit_devices {primitive cellname params subckt count} {
+    set who "$primitive $cellname"
+    set netlist [read_subckt $subckt]
+    if {[dict get $netlist name] ne $cellname} {
+        error "$who: the subcircuit is named [dict get $netlist name]"
+    }
+    set devices [device_groups $netlist $params $who]
+    if {[llength $devices] != $count} {
+        error "$who: the subcircuit has [llength $devices] devices, a $primitive has $count"
+    }
+    foreach device $devices {
+        if {[dict get $device body] ni [dict get $netlist ports]} {
+            error "$who: the body net [dict get $device body] is not a port of the subcircuit"
+        }
+    }
+    return [list $devices [dict get $netlist ports]]
+}
+
+proc stenmag::check_fingers {devices params who} {
+    set per_unit [expr {[dict exists $params fingers] ? [dict get $params fingers] : 2}]
+    foreach device $devices count [dict get $params units] {
+        set want [expr {$count * $per_unit}]
+        if {[dict get $device fingers] != $want} {
+            error "$who: device [dict get $device drain] has [dict get $device fingers] fingers, the params give $want"
+        }
+    }
+}
+
+proc stenmag::same_nets {devices keys who} {
+    foreach key $keys {
+        set values [lsort -unique [lmap device $devices {dict get $device $key}]]
+        if {[llength $values] != 1} {
+            error "$who: the devices have different ${key}s ([join $values {, }])"
+        }
+    }
+}
+
+proc stenmag::build_unit {primitive cellname params devices ports matched} {
+    set who "$primitive $cellname"
+    check_fingers $devices $params $who
+    if {[dict exists $params pattern]} {
+        set rows [arrange [dict get $params pattern] [dict get $params units] $who]
+    } else {
+        set rows [list [lrepeat [lindex [dict get $params units] 0] 0]]
+    }
+    set bands [unit_bands $params $rows $devices $who]
+    set centred [expr {[llength $devices] == 2 ? {0 1} : {}}]
+    return [draw_bands $primitive $cellname $params $bands $ports $matched {} \
+                [dict create stenmag_rows $rows stenmag_matched $centred]]
+}
+
+# DIFFERENTIAL PAIR
+proc stenmag::diffpair {cellname params subckt} {
+    set who "diffpair $cellname"
+    set params [check_params diffpair $cellname $params]
+    lassign [unit_devices diffpair $cellname $params $subckt 2] devices ports
+    same_nets $devices {source body} $who
+    lassign $devices a b
+    set matched [list [list [dict get $a drain] [dict get $b drain]] [list [dict get $a gate] [dict get $b gate]]]
+    return [build_unit diffpair $cellname $params $devices $ports $matched]
+}
+
+# CURRENT MIRROR
+# Device A is the diode, device B the output; units give the ratio.
+proc stenmag::mirror {cellname params subckt} {
+    set who "mirror $cellname"
+    set params [check_params mirror $cellname $params]
+    lassign [unit_devices mirror $cellname $params $subckt 2] devices ports
+    same_nets $devices {gate source body} $who
+    set diodes [lmap device $devices {expr {[dict get $device drain] eq [dict get $device gate]}}]
+    if {$diodes ne {1 0}} {
+        error "$who: the first device must be the diode (drain on gate) and the second the output"
+    }
+    return [build_unit mirror $cellname $params $devices $ports {}]
+}
+
+# CASCODE
+# Device A is the lower device, whose drain is the source of device B.
+proc stenmag::cascode {cellname params subckt} {
+    set who "cascode $cellname"
+    set params [check_params cascode $cellname $params]
+    lassign [unit_devices cascode $cellname $params $subckt 2] devices ports
+    same_nets $devices {body} $who
+    lassign $devices a b
+    if {[dict get $a drain] ne [dict get $b source]} {
+        error "$who: the drain of the first device must be the source of the second"
+    }
+    if {[dict get $a gate] eq [dict get $b gate]} {
+        error "$who: the two devices share their gate; a cascode has a gate for each"
+    }
+    return [build_unit cascode $cellname $params $devices $ports {}]
+}
+
+# CROSS-COUPLED PAIR
+proc stenmag::crosspair {cellname params subckt} {
+    set who "crosspair $cellname"
+    set params [check_params crosspair $cellname $params]
+    lassign [unit_devices crosspair $cellname $params $subckt 2] devices ports
+    same_nets $devices {source body} $who
+    lassign $devices a b
+    if {[dict get $a gate] ne [dict get $b drain] || [dict get $b gate] ne [dict get $a drain]} {
+        error "$who: the gate of each device must be the drain of the other"
+    }
+    return [build_unit crosspair $cellname $params $devices $ports [list [list [dict get $a drain] [dict get $b drain]]]]
+}
+
+# DECAP
+# A MOS capacitor: gate on one supply, source, drain and body on the other.
+proc stenmag::decap {cellname params subckt} {
+    set who "decap $cellname"
+    set params [check_params decap $cellname $params]
+    lassign [unit_devices decap $cellname $params $subckt 1] devices ports
+    set device [lindex $devices 0]
+    if {[dict get $device drain] ne [dict get $device body] || [dict get $device source] ne [dict get $device body]} {
+        error "$who: source and drain must be on the body net [dict get $device body]"
+    }
+    if {[dict get $device gate] eq [dict get $device body]} {
+        error "$who: the gate is on the body net; the capacitor would be shorted"
+    }
+    set use [dict get [body_leaves [dict get $params device]] use]
+    set other [expr {$use eq "ground" ? "power" : "ground"}]
+    set roles [dict create [dict get $device gate] [list inout $other] [dict get $device body] [list inout $use]]
+    check_fingers $devices $params $who
+    set rows [list [lrepeat [lindex [dict get $params units] 0] 0]]
+    set bands [unit_bands $params $rows $devices $who]
+    return [draw_bands decap $cellname $params $bands $ports {} $roles [dict create stenmag_rows $rows stenmag_matched {}]]
+}
+
+# DUMMY ROW
+# Dummy leaves tied to the body net. The subcircuit lists their fingers, two for each leaf.
+proc stenmag::dummy {cellname params subckt} {
+    set who "dummy $cellname"
+    set params [check_params dummy $cellname $params]
+    lassign [unit_devices dummy $cellname $params $subckt 1] devices ports
+    set device [lindex $devices 0]
+    foreach key {drain gate source} {
+        if {[dict get $device $key] ne [dict get $device body]} {
+            error "$who: the $key of a dummy must be on the body net [dict get $device body]"
+        }
+    }
+    check_fingers $devices $params $who
+    set kinds [body_leaves [dict get $params device]]
+    set body [dict get $device body]
+    set leaf [leaf_sized [dict get $kinds dummy] [dict get $params w] [dict get $params l] $who]
+    set tap [tap_plan [dict get $kinds tap]]
+    set items [list [leaf_item tap $tap [dict create B $body]]]
+    for {set i 0} {$i < [lindex [dict get $params units] 0]} {incr i} {
+        lappend items [leaf_item dummy $leaf [dict create B $body]]
+    }
+    lappend items [leaf_item tap $tap [dict create B $body]]
+    set bands [list [dict create device [dict get $params device] body $body items $items below [list $body] above {}]]
+    return [draw_bands dummy $cellname $params $bands $ports {} {} [dict create stenmag_matched {}]]
+}
+
+# SWITCH ROWS
+# One diffusion row for each device type, n below p. Fingers keep the subcircuit's order, and a finger
+# shares diffusion with the one before it when the two have a net in common.
+
+# Fingers {name drain gate source} to segments of {left gate right name}, broken where no net is shared
+proc stenmag::switch_chain {fingers} {
+    set segments {}
+    set segment {}
+    set right {}
+    foreach finger $fingers next [lrange $fingers 1 end] {
+        lassign $finger name drain gate source
+        if {$segment ne {} && $right eq $drain} {
+            set left $drain
+            set right $source
+        } elseif {$segment ne {} && $right eq $source} {
+            set left $source
+            set right $drain
+        } else {
+            if {$segment ne {}} {
+                lappend segments $segment
+                set segment {}
+            }
+            set ahead [list [lindex $next 1] [lindex $next 3]]
+            if {$drain in $ahead && $source ni $ahead} {
+                set left $source
+                set right $drain
+            } elseif {$source in $ahead} {
+                set left $drain
+                set right $source
+            } else {
+                set left $source
+                set right $drain
+            }
+        }
+        lappend segment [list $left $gate $right $name]
+    }
+    if {$segment ne {}} {
+        lappend segments $segment
+    }
+    return $segments
+}
+
+proc stenmag::switch_band {device w l dummies fingers who} {
+    set kinds [body_leaves $device]
+    set body [lsort -unique [lmap finger $fingers {lindex $finger 4}]]
+    if {[llength $body] != 1} {
+        error "$who: the $device fingers have different bodies ([join $body {, }])"
+    }
+    set leaf [leaf_sized [dict get $kinds switch] $w $l $who]
+    set dummy [leaf_sized [dict get $kinds dummy] $w $l $who]
+    set tap [tap_plan [dict get $kinds tap]]
+    set px [pitch x]
+
+    set ends {}
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend ends [leaf_item dummy $dummy [dict create B $body]]
+    }
+    set items [list [leaf_item tap $tap [dict create B $body]] {*}$ends [space_item $px]]
+    set contacts {}
+    set gates {}
+    set first 1
+    foreach segment [switch_chain [lmap finger $fingers {lrange $finger 0 3}]] {
+        # Two steps between segments keep the diffusions apart; one step clears the dummy.
+        if {!$first} {
+            lappend items [space_item [expr {2 * $px}]]
+        }
+        set first 0
+        foreach finger $segment {
+            lassign $finger left gate right
+            lappend items [leaf_item switch $leaf [dict create S $left D $right G $gate]]
+            lappend contacts $left $right
+            lappend gates $gate
+        }
+    }
+    lappend items [space_item $px] {*}$ends [leaf_item tap $tap [dict create B $body]]
+    return [dict create device $device body $body items $items \
+                below [unique [concat $contacts [list $body]]] above [unique $gates]]
+}
+
+proc stenmag::switch_row {cellname params subckt} {
+    set who "switch $cellname"
+    set params [check_params switch $cellname $params]
+    set netlist [read_subckt $subckt]
+    if {[dict get $netlist name] ne $cellname} {
+        error "$who: the subcircuit is named [dict get $netlist name]"
+    }
+    set fingers [dict create nfet_01v8 {} pfet_01v8 {}]
+    foreach device [dict get $netlist devices] {
+        set model [dict get $device model]
+        set type [string map {sky130_fd_pr__ {}} $model]
+        if {![dict exists $fingers $type]} {
+            error "$who: [dict get $device name] is a $model; a switch row takes nfet_01v8 and pfet_01v8"
+        }
+        set w [dict get $params [expr {$type eq "nfet_01v8" ? "wn" : "wp"}]]
+        foreach {key want} [list w $w l [dict get $params l]] {
+            if {abs([dict get $device $key] - $want) > 1e-9} {
+                error "$who: [dict get $device name] has $key [dict get $device $key], the params ask for $want"
+            }
+        }
+        lassign [dict get $device nets] drain gate source body
+        dict lappend fingers $type [list [dict get $device name] $drain $gate $source $body]
+    }
+    set bands {}
+    set roles {}
+    foreach type {nfet_01v8 pfet_01v8} key {wn wp} {
+        if {[dict get $fingers $type] eq {}} {
+            continue
+        }
+        set band [switch_band $type [dict get $params $key] [dict get $params l] [dict get $params dummies] \
+                      [dict get $fingers $type] $who]
+        lappend bands $band
+    }
+    if {$bands eq {}} {
+        error "$who: the subcircuit has no devices"
+    }
+    set bodies [lmap band $bands {dict get $band body}]
+    foreach port [dict get $netlist ports] {
+        if {$port in $bodies} {
+            continue
+        }
+        set gate 0
+        set contact 0
+        foreach band $bands {
+            if {$port in [dict get $band above]} {
+                set gate 1
+            }
+            if {$port in [dict get $band below]} {
+                set contact 1
+            }
+        }
+        # A contact net of a switch row conducts either way.
+        dict set roles $port [list [expr {$gate && !$contact ? "input" : "inout"}] signal]
+    }
+    return [draw_bands switch $cellname $params $bands [dict get $netlist ports] {} $roles \
+                [dict create stenmag_matched {}]]
+}

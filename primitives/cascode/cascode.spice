@@ -1,0 +1,10 @@
+.subckt cascode D G1 G2 S VSS
+XA1 X G1 S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA2 X G1 S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA3 X G1 S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA4 X G1 S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB1 D G2 X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB2 D G2 X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB3 D G2 X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB4 D G2 X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+.ends

@@ -1,0 +1,15 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 -50 130 118
+<< nsubdiff >>
+rect 0 0 92 68
+<< nsubdiffcont >>
+rect 29 17 63 51
+<< locali >>
+rect 0 0 92 68
+<< properties >>
+string FIXED_BBOX 0 0 92 68
+<< end >>

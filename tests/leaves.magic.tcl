@@ -1,0 +1,133 @@
+source [file join [file dirname [info script]] lib.tcl]
+set leaves [file join $root tech sky130 leaf]
+addpath $leaves
+drc style drc(full)
+
+# Read the grid from the rules file itself, so that the test does not lean on the package procs.
+set grid [apply {{path} {source $path; return [dict get $rules grid]}} [file join $root tech sky130 rules.tcl]]
+set step_x [expr {round([dict get $grid x] / [dict get $grid db])}]
+set step_y [expr {round([dict get $grid y] / [dict get $grid db])}]
+
+proc leaf_text {name} {
+    global leaves
+    set fd [open [file join $leaves $name.mag]]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# Port labels that are not li1 points on a track crossing
+proc off_track {text} {
+    global step_x step_y
+    set off {}
+    set pattern {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$}
+    foreach {- layer x1 y1 x2 y2 port} [regexp -all -inline -line $pattern $text] {
+        if {$layer ne "locali" || $x1 != $x2 || $y1 != $y2 || $x1 % $step_x || $y1 % $step_y} {
+            lappend off "$port on $layer at $x1 $y1 $x2 $y2"
+        }
+    }
+    return $off
+}
+
+proc off_grid {text} {
+    global step_x step_y
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x1 y1 x2 y2]} {
+        return "no FIXED_BBOX"
+    }
+    if {$x1 != 0 || $y1 != 0 || $x2 <= 0 || $y2 <= 0 || $x2 % $step_x || $y2 % $step_y} {
+        return "FIXED_BBOX $x1 $y1 $x2 $y2"
+    }
+    return {}
+}
+
+proc drc_errors {} {
+    select top cell
+    drc check
+    drc catchup
+    set errors {}
+    foreach {why boxes} [drc listall why] {
+        lappend errors "$why x[llength $boxes]"
+    }
+    return $errors
+}
+
+# Test cells are built in memory from leaf, x, y triples and never saved.
+proc arrangement {name placements} {
+    load $name -silent
+    foreach {leaf x y} $placements {
+        box values ${x}i ${y}i ${x}i ${y}i
+        getcell $leaf child 0 0
+    }
+    return $name
+}
+
+proc ring_tiles {kind columns rows} {
+    global step_x step_y
+    set tiles {}
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set side_x [expr {$i == 0 || $i == $columns - 1}]
+            set side_y [expr {$j == 0 || $j == $rows - 1}]
+            if {!$side_x && !$side_y} {
+                continue
+            }
+            set leaf [expr {$side_x && $side_y ? "ring_${kind}_corner" : "ring_$kind"}]
+            lappend tiles $leaf [expr {$i * $step_x}] [expr {$j * $step_y}]
+        }
+    }
+    return $tiles
+}
+
+# LEAVES
+# A device leaf alone breaks the latch-up and nwell tap rules, so it is checked beside its tap.
+# The switch leaves keep one grid step from the tap, because their diffusion reaches past the bbox.
+set checks {
+    unit_nfet     {with_tap_p {tap_p 0 0 unit_nfet 184 0}}
+    dummy_nfet    {with_tap_p {tap_p 0 0 dummy_nfet 184 0}}
+    tap_p         {}
+    ring_p        {}
+    ring_p_corner {}
+    switch_n      {with_tap_p {tap_p 0 0 switch_n 276 0}}
+    unit_pfet     {with_tap_n {tap_n 0 0 unit_pfet 184 0}}
+    dummy_pfet    {with_tap_n {tap_n 0 0 dummy_pfet 184 0}}
+    tap_n         {}
+    ring_n        {}
+    ring_n_corner {}
+    switch_p      {with_tap_n {tap_n 0 0 switch_p 276 0}}
+}
+dict for {name check} $checks {
+    if {![file exists [file join $leaves $name.mag]]} {
+        report leaves/${name}_loads 0 "no $name.mag in $leaves"
+        continue
+    }
+    load $name
+    report leaves/${name}_loads [expr {[property FIXED_BBOX] ne {}}] "cell $name came up without a FIXED_BBOX"
+    set text [leaf_text $name]
+    gives leaves/${name}_ports_on_track {} {off_track $text}
+    gives leaves/${name}_bbox_on_grid {} {off_grid $text}
+    if {$check eq {}} {
+        gives leaves/${name}_drc {} {drc_errors}
+    } else {
+        lassign $check how placements
+        arrangement leaves_${name}_$how $placements
+        gives leaves/${name}_${how}_drc {} {drc_errors}
+    }
+}
+
+# ARRANGEMENTS
+# Switch rows share diffusion at the abutting contacts. A row end keeps one free step after the dummy.
+set rows {
+    switch_n_row {tap_p 0 0 switch_n 276 0 switch_n 460 0 switch_n 644 0}
+    switch_p_row {tap_n 0 0 switch_p 276 0 switch_p 460 0 switch_p 644 0}
+    switch_n_row_end {tap_p 0 0 dummy_nfet 184 0 switch_n 644 0 switch_n 828 0}
+    switch_p_row_end {tap_n 0 0 dummy_pfet 184 0 switch_p 644 0 switch_p 828 0}
+}
+dict for {name placements} $rows {
+    arrangement leaves_$name $placements
+    gives leaves/${name}_drc {} {drc_errors}
+}
+
+arrangement leaves_ring_n_around_unit_pfet [concat [ring_tiles n 6 6] unit_pfet $step_x $step_y]
+gives leaves/ring_n_around_unit_pfet_drc {} {drc_errors}
+puts done
+quit -noprompt

@@ -1,0 +1,77 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+proc reference {primitive cell} {
+    return [source [file join $::root primitives $primitive $cell.params.tcl]]
+}
+
+# PARAMS OF EACH PRIMITIVE
+foreach {primitive cell} {mirror mirror cascode cascode crosspair crosspair_n crosspair crosspair_p decap decap dummy dummy switch switch} {
+    set params [reference $primitive $cell]
+    gives params/${cell}_reference ok {stenmag::check_params $primitive $cell $params; set ok ok}
+    set key [lindex [dict keys $params] 0]
+    refuses params/${cell}_missing "$primitive $cell: missing key '$key'" {stenmag::check_params $primitive $cell [dict remove $params $key]}
+    refuses params/${cell}_unknown "$primitive $cell: unknown key 'colour'*" {stenmag::check_params $primitive $cell [dict merge $params {colour red}]}
+}
+refuses params/switch_ring "switch s: ring 'p' is not one of none" {stenmag::check_params switch s [dict merge [reference switch switch] {ring p}]}
+refuses params/switch_wp "switch s: wp '0' is not a size*" {stenmag::check_params switch s [dict merge [reference switch switch] {wp 0}]}
+refuses params/decap_two_counts "decap d: units '4 4' needs one count" {stenmag::check_params decap d [dict merge [reference decap decap] {units {4 4}}]}
+refuses params/dummy_fingers "dummy d: unknown key 'fingers'*" {stenmag::check_params dummy d [dict merge [reference dummy dummy] {fingers 2}]}
+refuses params/crosspair_p_ring_p "crosspair c: ring p does not tie the body of pfet_01v8" {
+    stenmag::check_params crosspair c [dict merge [reference crosspair crosspair_p] {ring p}]
+}
+gives params/mirror_ratio {1 4} {dict get [stenmag::check_params mirror m [reference mirror mirror]] units}
+refuses params/by_name_unknown "nokit m: no such primitive" {stenmag::primitive nokit m {} {}}
+
+# TOPOLOGY, REFUSED BEFORE ANYTHING IS DRAWN
+refuses topology/mirror_diode_second "mirror mirror: the first device must be the diode*" {
+    stenmag::mirror mirror [dict merge [reference mirror mirror] {units {2 2}}] [file join $cases mirror_no_diode.spice]
+}
+refuses topology/cascode_unstacked "cascode cascode: the drain of the first device must be the source of the second" {
+    stenmag::cascode cascode [dict merge [reference cascode cascode] {units 1}] [file join $cases cascode_unstacked.spice]
+}
+refuses topology/crosspair_uncrossed "crosspair crosspair: the gate of each device must be the drain of the other" {
+    stenmag::crosspair crosspair [dict merge [reference crosspair crosspair_n] {units 1}] [file join $cases crosspair_uncrossed.spice]
+}
+refuses topology/decap_shorted "decap decap: the gate is on the body net*" {
+    stenmag::decap decap [reference decap decap] [file join $cases decap_shorted.spice]
+}
+refuses topology/switch_width "switch switch: XN1 has w 0.84, the params ask for 0.42" {
+    stenmag::switch_row switch [reference switch switch] [file join $cases switch_wrong_width.spice]
+}
+refuses topology/wrong_name "mirror other: the subcircuit is named mirror" {
+    stenmag::mirror other [reference mirror mirror] [file join $root primitives mirror mirror.spice]
+}
+refuses topology/finger_count "mirror mirror: device OUT has 8 fingers, the params give 4" {
+    stenmag::mirror mirror [dict merge [reference mirror mirror] {units {1 2}}] [file join $root primitives mirror mirror.spice]
+}
+
+# SHARED DIFFUSION
+gives chain/shared {{{VSS IN X XN1} {X EN OUT XN2}}} {
+    stenmag::switch_chain {{XN1 X IN VSS} {XN2 OUT EN X}}
+}
+gives chain/shared_other_order {{{OUT EN X XN2} {X IN VSS XN1}}} {
+    stenmag::switch_chain {{XN2 OUT EN X} {XN1 X IN VSS}}
+}
+gives chain/broken {{{VSS EN ENB XN1}} {{B EN A XN2}}} {
+    stenmag::switch_chain {{XN1 ENB EN VSS} {XN2 A EN B}}
+}
+gives chain/fingers_of_one_device {{{B G A X1} {A G B X2} {B G A X3}}} {
+    stenmag::switch_chain {{X1 B G A} {X2 B G A} {X3 B G A}}
+}
+gives chain/empty {} {stenmag::switch_chain {}}
+
+# TRACKS
+gives tracks/apart {A B} {stenmag::band_tracks {A B} {{92 below A} {276 below B}} below}
+gives tracks/neighbours_spaced {A {} B} {stenmag::band_tracks {A B} {{92 below A} {184 below B}} below}
+gives tracks/neighbours_spaced_swapped {B {} A} {stenmag::band_tracks {B A} {{92 below A} {184 below B}} below}
+gives tracks/other_side_ignored {A B} {stenmag::band_tracks {A B} {{92 above A} {184 below B}} below}
+
+# STRAP COLUMNS
+gives straps/mirrored {DA 368 DB 552} {stenmag::strap_columns 1 9 {DA 0 DB 1} {} {{DA DB}} {DA DB}}
+gives straps/mirrored_swapped {DB 368 DA 552} {stenmag::strap_columns 1 9 {DA 0 DB 1} {} {{DB DA}} {DA DB}}
+gives straps/nearest_centre {S 460} {stenmag::strap_columns 1 9 {S 0} {} {} {S}}
+gives straps/avoids_mcon_next_to_track {S 368} {stenmag::strap_columns 4 6 {S 2} {{460 1}} {} {S}}
+gives straps/busy_column_when_no_free_one {S 460} {stenmag::strap_columns 4 6 {S 2} {{460 5} {368 1} {552 3}} {} {S}}
+gives straps/no_diagonal_vias {A 460 B 644} {stenmag::strap_columns 4 7 {A 2 B 3} {} {} {A B}}
+refuses straps/none_left "stenmag: no met2 column left for S" {stenmag::strap_columns 1 1 {S 2} {{92 1}} {} {S}}
+puts done

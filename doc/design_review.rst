@@ -26,8 +26,8 @@ Plan review
      - A switch primitive for every device gave about 3500 um2 for the column against 2000 um2.
      - high
      - The ``switch`` primitive shares diffusion within one row, with dummies and taps at the row ends only. A ``cim_row`` fits under its two MiM units at a 4.48 um pitch.
-     - ``cim_row.area_um2`` at its first sign-off, then the locked ``area`` row.
-     - not yet
+     - ``cim_row.area_um2`` at its first sign-off, then the locked ``area`` row. The ``switch`` reference instance shares diffusion along each row.
+     - switch yes, cim_row not yet
    * - 3
      - The reference gate pair had no complement of ``TH``, so half of it floated, and LVS passed it.
      - high
@@ -50,8 +50,8 @@ Plan review
      - Stretching the unit put contacts between tracks.
      - high
      - The exact W and L are drawn and the remainder to the next track is padded in source, drain and gate extension. A size that cannot be padded is refused.
-     - ``tests/sizing.test.tcl`` and ``tests/sizing.magic.tcl`` at L = 0.5 and W = 2.0, with a refused size. The grid check on the pair comes with the checks.
-     - sizing yes, grid check not yet
+     - ``tests/sizing.test.tcl`` and ``tests/sizing.magic.tcl`` at L = 0.5 and W = 2.0, with a refused size. ``checks/grid.tcl`` on the diffpair at L = 0.5, run by ``make check``.
+     - yes
    * - 7
      - Every latch powered up at its metastable point, and a drifting output looked like a decision.
      - medium
@@ -62,8 +62,8 @@ Plan review
      - A ring check that reads only geometry passed ``ring P`` and a ring procedure that returned early.
      - medium
      - Every params value is checked against its table, and the ring kind is written into the cell as ``stenmag_ring``.
-     - ``tests/params.test.tcl`` refuses ``ring P``. The ``rings`` check with the deleted-segment and early-return faults.
-     - params yes, rings not yet
+     - ``tests/params.test.tcl`` refuses ``ring P``. ``checks/rings.tcl`` with the ``ring_segment`` and ``ring_early`` faults of the primitives run.
+     - yes
    * - 9
      - Separate benches summed to about 98 minutes of simulation on two cores.
      - high

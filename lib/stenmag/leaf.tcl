@@ -12,7 +12,7 @@ proc stenmag::mag_read {path} {
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "stenmag: $path is not a Magic cell"
     }
-    set cell [dict create path $path labels {} properties {} uses {} scale 1]
+    set cell [dict create path $path labels {} properties {} uses {} scale {1 1}]
     set layers [dict create]
     set section {}
     set use {}
@@ -35,7 +35,10 @@ proc stenmag::mag_read {path} {
                 }
             }
             magscale {
-                dict set cell scale [lindex $words 2]
+                if {![regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $line -> numerator denominator]} {
+                    error "stenmag: $path line $number: unreadable magscale '$line'"
+                }
+                dict set cell scale [list $numerator $denominator]
             }
             rect {
                 if {![regexp {^rect -?\d+ -?\d+ -?\d+ -?\d+$} $line]} {
@@ -50,16 +53,24 @@ proc stenmag::mag_read {path} {
                     lassign $words - layer - x1 y1 x2 y2
                     set text [lindex $words end]
                 }
-                if {![string is integer -strict $x1] || ![string is integer -strict $y2]} {
+                if {![string is integer -strict $x1] || ![string is integer -strict $y1] ||
+                    ![string is integer -strict $x2] || ![string is integer -strict $y2]} {
                     error "stenmag: $path line $number: unreadable label '$line'"
                 }
                 dict lappend cell labels [list $layer $x1 $y1 $x2 $y2 $text]
             }
             string {
-                dict set cell properties [lindex $words 1] [lrange $words 2 end]
+                # Keep the value as written: a list property such as stenmag_rows carries its braces.
+                if {![regexp {^string (\S+) ?(.*)$} $line -> key value]} {
+                    error "stenmag: $path line $number: unreadable property '$line'"
+                }
+                dict set cell properties $key $value
             }
             use {
                 set use [lindex $words 2]
+                if {[llength $words] < 3 || [dict exists $cell uses $use]} {
+                    error "stenmag: $path line $number: a use without a unique instance name"
+                }
                 dict set cell uses $use [dict create cell [lindex $words 1]]
             }
             transform {
@@ -68,7 +79,10 @@ proc stenmag::mag_read {path} {
                 }
                 dict set cell uses $use transform [lrange $words 1 6]
             }
-            array - port - parameters - node - equiv - end {
+            array {
+                error "stenmag: $path line $number: arrayed uses are not read"
+            }
+            port - parameters - node - equiv - end {
             }
             default {
                 if {$section eq "end"} {

@@ -1,0 +1,218 @@
+source [file join [file dirname [info script]] common.tcl]
+
+proc judge {top} {
+    if {[dict size [dict get $top layers]] == 0 && [dict size [dict get $top uses]] == 0} {
+        return [list "holds no shapes or instances"]
+    }
+    set problems {}
+    foreach cell [checks::hierarchy $top] {
+        set is_top [expr {[dict get $cell path] eq [dict get $top path]}]
+        set prefix [expr {$is_top ? {} : "subcell [dict get $cell name]: "}]
+        set found [concat [manufacturing $cell] [placement $cell] [whole_steps $cell $is_top]]
+        lappend problems {*}[lmap problem $found {string cat $prefix $problem}]
+    }
+    lappend problems {*}[tracks $top]
+    return $problems
+}
+
+proc steps {} {
+    return "[format %.3f [stenmag::rule grid x]] x [format %.3f [stenmag::rule grid y]] um"
+}
+
+# MANUFACTURING GRID
+proc manufacturing {cell} {
+    set step [stenmag::rule grid db]
+    set units [checks::length $cell $step]
+    set problems {}
+    foreach {what values} [coordinates $cell] {
+        foreach value $values {
+            if {![checks::on_step $value $units]} {
+                lappend problems "$what [checks::um $cell {*}$values] um is off the [format %g [expr {$step * 1000}]] nm grid\
+                    (magscale [dict get $cell magscale])"
+                break
+            }
+        }
+    }
+    return $problems
+}
+
+# What and values for every coordinate a cell writes
+proc coordinates {cell} {
+    set found {}
+    dict for {layer rects} [dict get $cell layers] {
+        foreach rect $rects {
+            lappend found "$layer rect" $rect
+        }
+    }
+    foreach label [dict get $cell labels] {
+        lappend found "[lindex $label 0] label [lindex $label 5]" [lrange $label 1 4]
+    }
+    dict for {instance use} [dict get $cell uses] {
+        lassign [dict get $use transform] - - ox - - oy
+        lappend found "instance $instance origin" [list $ox $oy]
+        if {[dict exists $use box]} {
+            lappend found "instance $instance box" [dict get $use box]
+        }
+    }
+    if {[dict exists [dict get $cell properties] FIXED_BBOX]} {
+        lappend found FIXED_BBOX [dict get [dict get $cell properties] FIXED_BBOX]
+    }
+    return $found
+}
+
+# PLACEMENT
+proc placement {cell} {
+    set px [checks::length $cell [stenmag::rule grid x]]
+    set py [checks::length $cell [stenmag::rule grid y]]
+    set problems {}
+    dict for {instance use} [dict get $cell uses] {
+        lassign [dict get $use transform] - - x - - y
+        if {![checks::on_step $x $px] || ![checks::on_step $y $py]} {
+            lappend problems "instance $instance origin [checks::um $cell $x $y] um is off the [steps] placement grid"
+        }
+        if {[dict exists [dict get [checks::subcell $cell [dict get $use cell]] properties] FIXED_BBOX]} {
+            lassign [checks::outline $cell $use] x y
+            if {![checks::on_step $x $px] || ![checks::on_step $y $py]} {
+                lappend problems "instance $instance FIXED_BBOX corner [checks::um $cell $x $y] um is off the [steps] placement grid"
+            }
+        }
+    }
+    return $problems
+}
+
+# WHOLE STEPS
+proc whole_steps {cell is_top} {
+    set properties [dict get $cell properties]
+    if {![dict exists $properties FIXED_BBOX]} {
+        return [expr {$is_top ? {} : [list "no FIXED_BBOX"]}]
+    }
+    lassign [dict get $properties FIXED_BBOX] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    if {[checks::on_step $width [checks::length $cell [stenmag::rule grid x]]]
+            && [checks::on_step $height [checks::length $cell [stenmag::rule grid y]]]} {
+        return {}
+    }
+    return [list "FIXED_BBOX [checks::um $cell $x1 $y1 $x2 $y2] um is [checks::um $cell $width] x [checks::um $cell $height] um,\
+        not a whole number of [steps] steps"]
+}
+
+# TRACKS
+# Magic keeps a contact as its own type, so a layer's strips also end at a via's edge inside its pad.
+# An edge counts only where nothing of the layer or of a via on it lies beyond.
+proc tracks {cell} {
+    set rules [checks::rules]
+    set layers [dict get $cell layers]
+    set problems {}
+    dict for {layer rule} $rules {
+        if {![dict exists $rule direction]} {
+            continue
+        }
+        set type [dict get $checks::magic_type $layer]
+        if {![dict exists $layers $type]} {
+            continue
+        }
+        set vertical [expr {[dict get $rule direction] eq "vertical"}]
+        set sides [expr {$vertical ? {x {left left of} {right right of}} : {y {bottom below} {top above}}}]
+        set pitch [checks::length $cell [dict get $rule pitch]]
+        set halves [half_extents $layer]
+        set conductor {}
+        foreach member [list $layer {*}[vias_on $layer]] {
+            set member_type [dict get $checks::magic_type $member]
+            if {[dict exists $layers $member_type]} {
+                foreach rect [dict get $layers $member_type] {
+                    lappend conductor [across $rect $vertical]
+                }
+            }
+        }
+        set allowed [alternatives [lmap half $halves {format %.3f $half}]]
+        foreach rect [dict get $layers $type] {
+            lassign [across $rect $vertical] low high start end
+            foreach edge [list $low $high] sign {-1 1} side [lrange $sides 1 2] {
+                if {[covered $edge $sign $start $end $conductor]} {
+                    continue
+                }
+                if {![on_track $edge $sign $pitch [lmap half $halves {checks::length $cell $half}]]} {
+                    lappend problems "$type rect [checks::um $cell {*}$rect] um: [lindex $side 0] edge at [lindex $sides 0]\
+                        [checks::um $cell $edge] um is not $allowed um [lrange $side 1 end] a $layer track\
+                        (every [format %.3f [dict get $rule pitch]] um)"
+                }
+            }
+        }
+    }
+    return $problems
+}
+
+# Half the wire width, and half of each via on the layer with its enclosure across the wire, in um
+proc half_extents {layer} {
+    set halves [list [expr {[stenmag::rule $layer width] / 2.0}]]
+    dict for {kind rule} [checks::rules] {
+        foreach side {below above} {
+            if {[dict exists $rule $side] && [dict get $rule $side] eq $layer} {
+                lassign [dict get $rule enclosure $side] around
+                lappend halves [expr {[dict get $rule size] / 2.0 + $around}]
+            }
+        }
+    }
+    return [lsort -real -unique [lmap half $halves {format %.4f $half}]]
+}
+
+proc alternatives {values} {
+    if {[llength $values] < 2} {
+        return [join $values]
+    }
+    return "[join [lrange $values 0 end-1] {, }] or [lindex $values end]"
+}
+
+proc vias_on {layer} {
+    set vias {}
+    dict for {kind rule} [checks::rules] {
+        if {[dict exists $rule below] && $layer in [list [dict get $rule below] [dict get $rule above]]} {
+            lappend vias $kind
+        }
+    }
+    return $vias
+}
+
+# A rect as its across-direction edges, then its extent along the wire
+proc across {rect vertical} {
+    lassign $rect x1 y1 x2 y2
+    if {$vertical} {
+        return [list $x1 $x2 $y1 $y2]
+    }
+    return [list $y1 $y2 $x1 $x2]
+}
+
+proc on_track {edge sign pitch halves} {
+    foreach half $halves {
+        if {[checks::on_step [expr {$edge - $sign * $half}] $pitch]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Whether rects beyond the edge (sign -1 below or left of it, 1 above or right) cover it from start to end
+proc covered {edge sign start end rects} {
+    set pieces {}
+    foreach rect $rects {
+        lassign $rect low high from to
+        set beyond [expr {$sign < 0 ? $low < $edge && $high >= $edge : $low <= $edge && $high > $edge}]
+        if {$beyond && $to > $start && $from < $end} {
+            lappend pieces [list $from $to]
+        }
+    }
+    set reach $start
+    foreach piece [lsort -real -index 0 $pieces] {
+        lassign $piece from to
+        if {$from > $reach} {
+            break
+        }
+        if {$to > $reach} {
+            set reach $to
+        }
+    }
+    return [expr {$reach >= $end}]
+}
+
+checks::main grid judge $argv

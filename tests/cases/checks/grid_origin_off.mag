@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use tap_p  r1_1_tap
+timestamp 0
+transform 1 0 1 0 1 0
+box 69 41 115 167
+<< end >>

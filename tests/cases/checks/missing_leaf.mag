@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use no_such_leaf  r1_1_tap
+timestamp 0
+transform 1 0 0 0 1 0
+box 0 0 92 68
+<< properties >>
+string stenmag_primitive diffpair
+string stenmag_matched 0 1
+string stenmag_ring none
+<< end >>

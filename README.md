@@ -7,13 +7,13 @@ stenmag is a Tcl package that runs inside Magic 8.3. It tiles hand-drawn sky130 
 | command | what it does |
 |---|---|
 | `make` | builds every primitive's layout and views into `build/` |
-| `make test` | runs every test in `tests/` and both sign-off runs |
+| `make test` | runs every test in `tests/`, the layout checks and both sign-off runs |
 
-Both need `PDK_ROOT` set to the folder that holds `sky130A`. `.ci/run` is what CI runs. It installs the system packages it needs, checks for the tools below and calls `make test`.
+`make check` runs only the four layout checks of `checks/` on every built primitive. All of these need `PDK_ROOT` set to the folder that holds `sky130A`. `.ci/run` is what CI runs. It installs the system packages it needs, checks for the tools below and calls `make test`.
 
 ## Tools
 
-The project needs Magic, netgen, KLayout, ngspice and `signoff`, the sign-off command of this workplace. `signoff` judges DRC, LVS, extraction, LEF and the specification table; the project writes none of these checks. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
+The project needs Magic, netgen, KLayout, ngspice and `signoff`, the sign-off command of this workplace. `signoff` judges DRC, LVS, extraction, LEF and the specification table, and the project writes none of those checks itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -21,12 +21,13 @@ The project needs Magic, netgen, KLayout, ngspice and `signoff`, the sign-off co
 |---|---|
 | `lib/stenmag/` | the package: grid, leaf, place, ring, route, build, export |
 | `tech/sky130/` | the rules dict and the hand-drawn leaf cells |
+| `checks/` | the grid, centroid, dummies and rings checks, in plain Tcl |
 | `primitives/` | one folder for each reference instance, with its params and SPICE subcircuit |
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lef/`, `pins/` | committed LEF and pin lists, compared with each rebuild |
 | `tests/` | the test runner, its tests and their cases |
-| `doc/` | design notes, the design review table and datasheets |
+| `doc/` | design notes, the design review table and datasheets (`primitives.md`, `diffpair.md`) |
 
 ## Using the package
 

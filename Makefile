@@ -6,7 +6,7 @@ endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 # Reference instances as cell:primitive, with their sources in primitives/PRIMITIVE/
-REFERENCES = diffpair:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
+REFERENCES = diffpair:diffpair diffpair_w1:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
 	switch:switch dummy:dummy decap:decap
 CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
 primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))

@@ -4,6 +4,7 @@ cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT must be set}"
 models=$PDK_ROOT/sky130A/libs.tech/combined
 work=build/finger_width
+samples=${1:-30}
 mkdir -p "$work"
 
 # KIT HEADER
@@ -18,6 +19,29 @@ mkdir -p "$work"
     echo ".param vdd=1.8"
 } > "$work/header.spice"
 
+# BENCH
+# The same circuit as the diffpair_offset deck, for one pair.
+cat > "$work/bench.spice" <<'DECK'
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vcm cm 0 {vdd/2}
+vid id 0 0
+ega ga cm id 0 0.5
+egb gb cm id 0 -0.5
+vda vdd da 0
+vdb vdd db 0
+itail s vss 20u
+xdut da db ga gb s vss diffpair
+.control
+dc vid -0.05 0.05 0.0001
+let imbalance = i(vda) - i(vdb)
+meas dc offset when imbalance=0
+let offset_mv = 1000 * offset
+echo "offset_mv = $&offset_mv"
+.endc
+.end
+DECK
+
 # VARIANTS: fingers per side, finger width, length
 for variant in "8 0.5 0.5" "4 1.0 0.5" "2 2.0 0.5" "1 4.0 0.5"; do
     set -- $variant
@@ -30,12 +54,11 @@ for variant in "8 0.5 0.5" "4 1.0 0.5" "2 2.0 0.5" "1 4.0 0.5"; do
         echo ".ends"
     } > "$work/cell.spice"
     values=""
-    for seed in $(seq 1 30); do
+    for seed in $(seq 1 "$samples"); do
         {
             echo "finger width $2 seed $seed"
             echo ".option seed=$seed"
-            cat "$work/header.spice" "$work/cell.spice"
-            tail -n +2 benches/diffpair_offset.sp
+            cat "$work/header.spice" "$work/cell.spice" "$work/bench.spice"
         } > "$work/run.sp"
         value=$(ngspice -b "$work/run.sp" 2>/dev/null | awk '/^offset_mv =/ {print $3}')
         [ -n "$value" ] || { echo "finger_width: no offset for $variant seed $seed"; exit 1; }

@@ -1,0 +1,10 @@
+.subckt diffpair_w1 DA DB GA GB S VSS
+XA1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XA2 DA GA S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XA3 DA GA S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XA4 DA GA S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB1 DB GB S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB2 DB GB S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB3 DB GB S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB4 DB GB S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+.ends

@@ -31,11 +31,12 @@ A wrong key, a missing key or a value outside its table is refused with one erro
 
 ## Reference instances
 
-The sources are in `primitives/NAME/`. Pins are listed in `pins/CELL.pins` and the abstracts in `lef/CELL.lef`.
+The sources are in `primitives/NAME/`, and `doc/diffpair.md` covers the two pairs in more depth. Pins are listed in `pins/CELL.pins` and the abstracts in `lef/CELL.lef`.
 
 | cell | circuit | params | size |
 |---|---|---|---|
 | `diffpair` | input pair, `DA DB GA GB S VSS` | nfet, W 0.5 L 0.5, 4 units of 2 fingers, `cc`, ring p | 19.32 um x 8.84 um |
+| `diffpair_w1` | input pair, `DA DB GA GB S VSS` | nfet, W 1.0 L 0.5, 2 units of 2 fingers, `cc`, ring p | 13.80 um x 9.52 um |
 | `mirror` | 1:4 mirror, `REF OUT VSS` | nfet, W 0.5 L 1.0, units 1 and 4, `ABBA`, ring p | 28.52 um x 4.08 um |
 | `cascode` | stacked pair, `D G1 G2 S VSS` | nfet, W 0.5 L 0.5, 2 units each, `ABBA`, ring p | 19.32 um x 4.76 um |
 | `crosspair_n` | cross-coupled pair, `A B S VSS` | nfet, W 0.5 L 0.15, 2 units each, `ABBA`, ring p | 13.80 um x 4.76 um |
@@ -52,11 +53,13 @@ All figures come from `signoff run signoff/primitives.toml`, on layouts extracte
 
 | cell | check or row | result | bound |
 |---|---|---|---|
-| all eight | DRC (KLayout deck and Magic full rules), LVS with device sizes, LEF | pass | |
-| seven of eight | PEX | pass | |
+| all nine | DRC (KLayout deck and Magic full rules), LVS with device sizes, LEF | pass | |
+| all but `dummy` | PEX | pass | |
 | `dummy` | PEX | fails, listed in `signoff/pending` | |
 | `diffpair` | systematic offset | -0.50 uV at ss_hot, the worst | within 1 mV |
-| `diffpair` | random offset, mean plus 3 sigma of 30 samples at tt | 23.1 mV, listed in `signoff/pending` | 20 mV |
+| `diffpair` | random offset, mean plus and minus 3 sigma of 100 samples at tt | -20.9 mV and 23.4 mV, listed in `signoff/pending` | within 20 mV |
+| `diffpair_w1` | systematic offset | -1.01 uV at ff_hot, the worst | within 1 mV |
+| `diffpair_w1` | random offset, as above | -17.6 mV and 15.0 mV | within 20 mV |
 | `mirror` | output to reference current at 10 uA | 3.955 (ss_cold) to 4.043 (ff_hot) | 3.8 to 4.2 |
 | `decap` | capacitance at 1 MHz | 69.6 fF (ss_hot) to 71.3 fF (ff_cold) | at least 60 fF |
 | `switch` | path resistance pulling up, output at VDD/2 | 27.4 kOhm at ss_cold, the worst | at most 30 kOhm |
@@ -64,9 +67,13 @@ All figures come from `signoff run signoff/primitives.toml`, on layouts extracte
 
 The dummy row has a single net, its body, which is also the substrate. Its wiring capacitance is therefore 0 fF, and the pex check of `signoff` fails it. `tests/extracted.test.tcl` reads the build's own extraction of the row in its place and finds four dummy leaves of two fingers with every terminal on `VSS`.
 
+The 30 kOhm bound on the switch path comes from the column. One row's unit capacitor of 19.8 fF must settle to 0.1 LSB of a 16-LSB swing, a factor of 160, within the 3 ns settling time, which needs a time constant of 0.59 ns.
+
+The cascode and the cross-coupled pairs have no bench of their own yet. They are measured where the comparator uses them.
+
 ## Layout checks
 
-`make check` runs four checks of our own on every reference instance, and all eight pass.
+`make check` runs four checks of our own on every reference instance, and all nine pass.
 
 | check | holds |
 |---|---|
@@ -75,15 +82,11 @@ The dummy row has a single net, its body, which is also the substrate. Its wirin
 | `dummies` | a dummy leaf at both ends of every device row |
 | `rings` | the `stenmag_ring` property, and for p or n a closed loop of ring tiles round every instance, tied to a port and to a tap |
 
-The primitives run plants three faults in a copy of the project, and all three are caught: a met1 gap in `tap_p` fails DRC, and a ring with one tile left out or a ring procedure that returns at once fails the rings check.
+The primitives run plants three faults in a copy of the project and catches all three. A met1 gap in `tap_p` fails DRC. A ring with one tile left out, and a ring procedure that returns at once, each fail the rings check.
 
 ## Hand checks
 
 We compared two figures with a hand calculation. The decap's gate oxide of 8 um2 at the model's 4.148 nm and a relative permittivity of 3.9 gives 66.6 fF, and the extracted cell gives 70.5 fF at tt, the rest being overlap and wiring. The mirror's unit ratio of 4 sits within 1.1 % of every corner's figure.
-
-The 30 kOhm bound on the switch path comes from the column. One row's unit capacitor of 19.8 fF must settle to 0.1 LSB of a 16-LSB swing, a factor of 160, within the 3 ns settling time, which needs a time constant of 0.59 ns.
-
-The cascode and the cross-coupled pairs have no bench of their own yet. They are measured where the comparator uses them.
 
 ## Limitations
 

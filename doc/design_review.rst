@@ -80,7 +80,7 @@ Plan review
 Second review
 -------------
 
-The three cases below concern the column, which is not built yet. Nothing has been simulated for them. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml`` that stays pending until its bench exists.
+The three cases below concern the column, which is not built yet. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml`` that stays pending until its bench exists. Case 12 was simulated on the extracted mirror primitive. Cases 11 and 13 need the column and the comparator and were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ The three cases below concern the column, which is not built yet. Nothing has be
      - not yet
    * - 12
      - With ``EVAL`` low the tail mirror's gate floats down, so the first evaluation after an idle spell starts slower than any timed one.
-     - An NMOS device pulls the mirror gate to ``VSS`` while ``EVAL`` is low. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
+     - The tail starts every evaluation from the same state. The ``mirror_idle`` bench at ss_cold shows the case, a 0.55 V gate drop after 1 ms and 13.8 ns to regain 90 % of the current against 4.4 ns after 5.5 ns. From a gate pulled to ``VSS`` it takes 18.3 ns, so the comparator needs a rest state near the bias rather than the pull-down alone. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
      - ``idle_decision_time``
      - not yet
    * - 13

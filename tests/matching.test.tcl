@@ -81,18 +81,20 @@ proc tally {net} {
     return [list area $sums vias $counts]
 }
 
-set path [file join $root build mag diffpair.mag]
-if {[catch {stenmag::mag_read $path} cell]} {
-    report match/built 0 $cell
-} else {
-    foreach {a b} {DA DB GA GB} {
+foreach {cellname pairs} {diffpair {DA DB GA GB} diffpair_w1 {DA DB GA GB} crosspair_n {A B} crosspair_p {A B}} {
+    set path [file join $root build mag $cellname.mag]
+    if {[catch {stenmag::mag_read $path} cell]} {
+        report match/${cellname}_built 0 $cell
+        continue
+    }
+    foreach {a b} $pairs {
         if {[catch {list [tally [net_of $cell $a]] [tally [net_of $cell $b]]} both]} {
-            report match/$a$b 0 $both
+            report match/$cellname/$a$b 0 $both
             continue
         }
         lassign $both first second
-        report match/$a$b [expr {$first eq $second}] "$a $first, $b $second"
-        report match/${a}_routed [expr {[dict get $first vias viali] > 0 && [dict get $first vias via1] > 0}] "$a has no vias: $first"
+        report match/$cellname/$a$b [expr {$first eq $second}] "$a $first, $b $second"
+        report match/$cellname/${a}_routed [expr {[dict get $first vias viali] > 0 && [dict get $first vias via1] > 0}] "$a has no vias: $first"
     }
 }
 puts done

@@ -8,9 +8,19 @@ The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of 
 
 ## Tail mirror at rest
 
-With `EVAL` low the reference branch is cut off, and the diode device would otherwise let the mirror gate drift down towards `VSS` at a rate that depends on how long the column idles. We add an NMOS device that pulls the mirror gate to `VSS` whenever `EVAL` is low. Every evaluation, timed or not, then starts its tail from the same state, and the first evaluation after an idle spell is no slower than the others.
+With `EVAL` low the reference branch is cut off, and the diode device lets the mirror gate drift down at a rate that depends on how long the column idles. Every evaluation must start its tail from the same state, whatever the idle time before it.
 
-The `mac` deck times one evaluation that follows 1 us with `EVAL` low and holds it to the 10 ns wordline-to-decision limit (`idle_decision_time`, at ss_cold and ss_hot).
+We ran the `mirror_idle` bench of the primitives run on the extracted 1:4 `mirror` at ss_cold, with a 4 uA reference switched by `EVAL` and 40 fF on the gate. At rest the gate sits at 0.82 V. The bench confirms the case of the second review.
+
+| state before `EVAL` rises | gate drop | time to regain 90 % of the output current |
+|---|---|---|
+| 5.5 ns with `EVAL` low | 0.11 V | 4.4 ns |
+| 1 ms with `EVAL` low | 0.55 V | 13.8 ns |
+| 5.5 ns with the gate pulled to `VSS` | 0.82 V | 18.3 ns |
+
+As a hand check, 4 uA must bring about 80 fF (the 40 fF load and some 40 fF of gate) up by 0.82 V, which takes 16 ns.
+
+The suggested NMOS pull-down to `VSS` gives every evaluation the same start, but the slowest one, 18.3 ns against the 10 ns wordline-to-decision limit. The comparator therefore needs a rest state near the bias, for example a switch that isolates the tail gate from the diode while `EVAL` is low, or a reference and load sized so that the recharge fits. We choose when the comparator is drawn, and the `mac` deck then times one evaluation that follows 1 us with `EVAL` low against the 10 ns limit (`idle_decision_time`, at ss_cold and ss_hot).
 
 ## Benches
 

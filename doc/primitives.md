@@ -61,6 +61,7 @@ All figures come from `signoff run signoff/primitives.toml`, on layouts extracte
 | `diffpair_w1` | systematic offset | -1.01 uV at ff_hot, the worst | within 1 mV |
 | `diffpair_w1` | random offset, as above | -17.6 mV and 15.0 mV | within 20 mV |
 | `mirror` | output to reference current at 10 uA | 3.955 (ss_cold) to 4.043 (ff_hot) | 3.8 to 4.2 |
+| `mirror` | time to regain 90 % of the output after 1 ms with a 4 uA reference off, ss_cold only | 13.8 ns, printed as a stretch row | 10 ns |
 | `decap` | capacitance at 1 MHz | 69.6 fF (ss_hot) to 71.3 fF (ff_cold) | at least 60 fF |
 | `switch` | path resistance pulling up, output at VDD/2 | 27.4 kOhm at ss_cold, the worst | at most 30 kOhm |
 | `switch` | path resistance pulling down | 17.0 kOhm at ss_hot, the worst | at most 30 kOhm |
@@ -69,7 +70,7 @@ The dummy row has a single net, its body, which is also the substrate. Its wirin
 
 The 30 kOhm bound on the switch path comes from the column. One row's unit capacitor of 19.8 fF must settle to 0.1 LSB of a 16-LSB swing, a factor of 160, within the 3 ns settling time, which needs a time constant of 0.59 ns.
 
-The cascode and the cross-coupled pairs have no bench of their own yet. They are measured where the comparator uses them.
+The stretch row on the mirror is the case of the column's tail at rest, and `doc/column16.md` draws the conclusions. The cascode and the cross-coupled pairs have no bench of their own yet. They are measured where the comparator uses them.
 
 ## Layout checks
 

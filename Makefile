@@ -20,7 +20,7 @@ VIEWS = $(foreach cell,$(CELLS),build/views/$(cell))
 all: views
 
 views:
-	@TIMEFORMAT='step views: %0R s'; time $(MAKE) --no-print-directory $(VIEWS)
+	@TIMEFORMAT='step views: %0R s'; time $(MAKE) --no-print-directory -s $(VIEWS)
 
 # One Magic run writes every view of a primitive: mag, GDS, LEF, extracted SPICE and pin list.
 build/views/%: primitives/$$(call primitive_of,$$*)/$$*.spice primitives/$$(call primitive_of,$$*)/$$*.params.tcl $(LIBRARY)

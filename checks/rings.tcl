@@ -184,16 +184,18 @@ proc tie {top kind tiles} {
     if {$ports eq {}} {
         lappend problems "the cell has no port label to tie the ring to"
     } else {
-        set tied 0
+        set nets {}
         foreach index $ports {
-            lassign [lindex $labels $index] layer x1 y1 x2 y2
+            lassign [lindex $labels $index] layer x1 y1 x2 y2 text
             if {[dict exists $planes $layer] && [touches $reached [dict get $planes $layer] $x1 $y1 $x2 $y2]} {
-                set tied 1
-                break
+                lappend nets $text
             }
         }
-        if {!$tied} {
+        set nets [lsort -unique $nets]
+        if {$nets eq {}} {
             lappend problems "the ring's li1 reaches no port label of the cell"
+        } elseif {[llength $nets] > 1} {
+            lappend problems "the ring's li1 reaches the ports of more than one net: [join $nets {, }]"
         }
     }
 

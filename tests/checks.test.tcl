@@ -127,6 +127,7 @@ fails check/rings_untied rings rings_untied {
     "the ring's li1 reaches the B port of no tap_p instance"
 } {"*open*"}
 fails check/rings_corner_tie rings rings_corner_tie {"the ring's li1 reaches no port label of the cell"}
+fails check/rings_two_nets rings rings_two_nets {"the ring's li1 reaches the ports of more than one net: GA, VSS"}
 fails check/rings_untied_tap rings rings_untied_tap {"the ring's li1 reaches the B port of no tap_p instance"} {"*port label*" "*open*"}
 
 # BUILT DIFFERENTIAL PAIR

@@ -119,6 +119,6 @@ Found in design
      - Action
      - Row
    * - 14
-     - The plan's Pelgrom estimate puts a pair of 2 um2 per side below 20 mV at 3 sigma. On 100 samples at tt the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um, reaches 23.4 mV.
+     - The plan's Pelgrom estimate puts a pair of 2 um2 per side below 20 mV at 3 sigma. In the primitives sign-off run, on 100 samples at tt, the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um, reaches 23.4 mV.
      - ``diffpair_w1`` draws the same area in 1.0 um fingers and stays within 17.6 mV. The comparator's input pair takes fingers of at least 1.0 um.
      - ``diffpair_random_offset``, pending, and ``diffpair_w1_random_offset``, met

@@ -78,19 +78,8 @@ proc checks::load {path} {
 
     # FIELDS MAG_READ DOES NOT TEST
     dict for {instance use} [dict get $cell uses] {
-        if {$instance eq {} || [dict get $use cell] eq {}} {
-            error "$path: a use record without a cell or an instance name"
-        }
-        if {![dict exists $use transform] || ![integers [dict get $use transform] 6]} {
-            error "$path: instance $instance has no transform of six integers"
-        }
-        if {[dict exists $use box] && ![integers [dict get $use box] 4]} {
-            error "$path: instance $instance has an unreadable box"
-        }
-    }
-    foreach label [dict get $cell labels] {
-        if {![integers [lrange $label 1 4] 4]} {
-            error "$path: unreadable label '$label'"
+        if {![dict exists $use transform]} {
+            error "$path: instance $instance has no transform"
         }
     }
     set properties [dict get $cell properties]

@@ -60,7 +60,7 @@ foreach check {grid centroid dummies rings} {
     fails check/${check}_missing $check no_such {"cannot judge: stenmag: cannot read *"}
     fails check/${check}_empty $check empty {"cannot judge: stenmag: * is not a Magic cell"}
     fails check/${check}_garbled $check garbled {"cannot judge: * line 6: unreadable rect 'rect 0 326 920'"}
-    fails check/${check}_garbled_use $check garbled_use {"cannot judge: * instance r1_1_tap has no transform of six integers"}
+    fails check/${check}_garbled_use $check garbled_use {"cannot judge: * line 7: unreadable transform 'transform 1 0 0 0 1'"}
     fails check/${check}_missing_leaf $check missing_leaf {"cannot judge: no file for subcell no_such_leaf in *"}
     fails check/${check}_array $check array {"cannot judge: * arrayed uses are not read"}
     fails check/${check}_directory $check $folder {"cannot judge: *"}

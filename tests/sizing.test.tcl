@@ -23,6 +23,7 @@ refuses sizing/no_marks "stenmag: leaf tap_p has no stretch mark stenmag_base" {
 
 # MAG TEXT
 refuses mag/missing "stenmag: cannot read *" {stenmag::mag_read [file join $cases no_such.mag]}
+refuses mag/short_transform "*line 7: unreadable transform*" {stenmag::mag_read [file join $cases checks garbled_use.mag]}
 refuses mag/garbled "*line 6: unreadable rect 'rect 63 65 123'" {stenmag::mag_read [file join $cases garbled.mag]}
 refuses mag/unended "*has no end marker" {stenmag::mag_read [file join $cases unended.mag]}
 gives mag/leaf_ports {S {{92 68} {276 68}} D {{184 68}} G {{184 204}}} {stenmag::mag_ports [stenmag::leaf unit_nfet]}

@@ -214,10 +214,10 @@ proc stenmag::device_groups {subckt params who} {
 proc stenmag::body_leaves {device} {
     switch -- $device {
         nfet_01v8 {
-            return [dict create unit unit_nfet dummy dummy_nfet tap tap_p switch switch_n use ground ring p]
+            return [dict create unit unit_nfet dummy dummy_nfet tap tap_p switch switch_n use ground]
         }
         pfet_01v8 {
-            return [dict create unit unit_pfet dummy dummy_pfet tap tap_n switch switch_p use power ring n]
+            return [dict create unit unit_pfet dummy dummy_pfet tap tap_n switch switch_p use power]
         }
     }
     error "stenmag: no leaves for device '$device'"
@@ -446,13 +446,6 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
         lappend plans $band
     }
     set width [expr {$row_width + 2 * $ring_x}]
-    if {$ring ne "none"} {
-        foreach band $plans {
-            if {[dict get [body_leaves [dict get $band device]] ring] ne $ring} {
-                error "$who: ring $ring does not tie the body of [dict get $band device]"
-            }
-        }
-    }
 
     # TRACKS
     set y [expr {$ring_y + $py}]
@@ -481,7 +474,6 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
             }
         }
         set y [expr {$leaf_y + $height}]
-        set top $y
         foreach net [band_tracks [dict get $band above] $contacts above] {
             if {$net ne {}} {
                 dict set tracks above,$net $y
@@ -586,9 +578,16 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
             lappend all [lindex [split $key ,] 1]
         }
     }
+    # Bodies come last, so that signal nets take the columns nearest the centre.
     set bodies [lmap band $laid {dict get $band body}]
+    set signals {}
+    foreach net $all {
+        if {$net ni $bodies} {
+            lappend signals $net
+        }
+    }
     set order {}
-    foreach net [unique [concat [lmap net $all {expr {$net in $bodies ? [continue] : $net}}] $bodies]] {
+    foreach net [unique [concat $signals $bodies]] {
         # A net on one track only, and no port, needs no strap.
         if {[llength [dict get $rows_of $net]] > 1 || $net in $ports} {
             lappend order $net

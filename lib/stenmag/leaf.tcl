@@ -31,6 +31,9 @@ proc stenmag::mag_read {path} {
         switch -- $key {
             magic - tech - timestamp - box {
                 if {$key eq "box" && $use ne {}} {
+                    if {![regexp {^box( -?\d+){4}$} $line]} {
+                        error "stenmag: $path line $number: unreadable box '$line'"
+                    }
                     dict set cell uses $use box [lrange $words 1 4]
                 }
             }
@@ -76,6 +79,9 @@ proc stenmag::mag_read {path} {
             transform {
                 if {$use eq {}} {
                     error "stenmag: $path line $number: transform outside a use"
+                }
+                if {![regexp {^transform( -?\d+){6}$} $line]} {
+                    error "stenmag: $path line $number: unreadable transform '$line'"
                 }
                 dict set cell uses $use transform [lrange $words 1 6]
             }

@@ -93,7 +93,7 @@ proc stenmag::same_nets {devices keys who} {
     }
 }
 
-proc stenmag::build_unit {primitive cellname params devices ports matched} {
+proc stenmag::build_unit {primitive cellname params devices ports matched {roles {}}} {
     set who "$primitive $cellname"
     check_fingers $devices $params $who
     if {[dict exists $params pattern]} {
@@ -103,7 +103,7 @@ proc stenmag::build_unit {primitive cellname params devices ports matched} {
     }
     set bands [unit_bands $params $rows $devices $who]
     set centred [expr {[llength $devices] == 2 ? {0 1} : {}}]
-    return [draw_bands $primitive $cellname $params $bands $ports $matched {} \
+    return [draw_bands $primitive $cellname $params $bands $ports $matched $roles \
                 [dict create stenmag_rows $rows stenmag_matched $centred]]
 }
 
@@ -178,10 +178,7 @@ proc stenmag::decap {cellname params subckt} {
     set use [dict get [body_leaves [dict get $params device]] use]
     set other [expr {$use eq "ground" ? "power" : "ground"}]
     set roles [dict create [dict get $device gate] [list inout $other] [dict get $device body] [list inout $use]]
-    check_fingers $devices $params $who
-    set rows [list [lrepeat [lindex [dict get $params units] 0] 0]]
-    set bands [unit_bands $params $rows $devices $who]
-    return [draw_bands decap $cellname $params $bands $ports {} $roles [dict create stenmag_rows $rows stenmag_matched {}]]
+    return [build_unit decap $cellname $params $devices $ports {} $roles]
 }
 
 # DUMMY ROW

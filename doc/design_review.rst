@@ -43,7 +43,7 @@ Plan review
    * - 5
      - A 10 uA standing bias took 29 % of the energy limit and left no margin.
      - high
-     - No bias port. The tail mirror's reference branch draws from ``VDD`` only while ``EVAL`` is high. The bench counts every source.
+     - No bias port. The tail mirror's reference branch runs while ``PD`` is low and is counted in the energy. The bench counts every source.
      - ``energy`` deck, with its total compared once with the hand sum.
      - not yet
    * - 6
@@ -98,7 +98,7 @@ The three cases below concern the column, which is not built yet. Each rule stan
      - not yet
    * - 12
      - With ``EVAL`` low the tail mirror's gate floats down, so the first evaluation after an idle spell starts slower than any timed one.
-     - The tail starts every evaluation from the same state. The ``mirror_idle`` bench at ss_cold shows the case, a 0.55 V gate drop after 1 ms and 13.8 ns to regain 90 % of the current against 4.4 ns after 5.5 ns. From a gate pulled to ``VSS`` it takes 18.3 ns, so the comparator needs a rest state near the bias rather than the pull-down alone. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
+     - The tail starts every evaluation from the same state. The ``mirror_idle`` bench at ss_cold shows the case, a 0.55 V gate drop after 1 ms and 13.8 ns to regain 90 % of the current against 4.4 ns after 5.5 ns. From a gate pulled to ``VSS`` it takes 18.3 ns, so the suggested pull-down alone is too slow. The reference branch runs whenever ``PD`` is low, so the gate holds its bias. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
      - ``idle_decision_time``
      - not yet
    * - 13

@@ -4,11 +4,11 @@ The column is not built yet. This note holds the rules that its cells and benche
 
 ## Design
 
-The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of their `TOP` and `REF` units, a StrongARM comparator decides `TOP` against `REF` on the rising edge of `EVAL`, and an SR latch holds `OUT`. The tail mirror's reference branch is fed from `VDD` only while `EVAL` is high.
+The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of their `TOP` and `REF` units, a StrongARM comparator decides `TOP` against `REF` on the rising edge of `EVAL`, and an SR latch holds `OUT`. The tail mirror's reference branch runs from `VDD` whenever `PD` is low, so the tail gate holds its bias between evaluations.
 
 ## Tail mirror at rest
 
-With `EVAL` low the reference branch is cut off, and the diode device lets the mirror gate drift down at a rate that depends on how long the column idles. Every evaluation must start its tail from the same state, whatever the idle time before it.
+An earlier plan fed the reference branch only while `EVAL` was high. With `EVAL` low the diode device then lets the mirror gate drift down at a rate that depends on how long the column idles, so the first evaluation after an idle spell starts slower than any timed one.
 
 We ran the `mirror_idle` bench of the primitives run on the extracted 1:4 `mirror` at ss_cold, with a 4 uA reference switched by `EVAL` and 40 fF on the gate. At rest the gate sits at 0.82 V. The bench confirms the case of the second review.
 
@@ -20,7 +20,7 @@ We ran the `mirror_idle` bench of the primitives run on the extracted 1:4 `mirro
 
 As a hand check, 4 uA must bring about 80 fF (the 40 fF load and some 40 fF of gate) up by 0.82 V, which takes 16 ns.
 
-The suggested NMOS pull-down to `VSS` gives every evaluation the same start, but the slowest one, 18.3 ns against the 10 ns wordline-to-decision limit. The comparator therefore needs a rest state near the bias, for example a switch that isolates the tail gate from the diode while `EVAL` is low, or a reference and load sized so that the recharge fits. We choose when the comparator is drawn, and the `mac` deck then times one evaluation that follows 1 us with `EVAL` low against the 10 ns limit (`idle_decision_time`, at ss_cold and ss_hot).
+The suggested NMOS pull-down to `VSS` gives every evaluation the same start, but the slowest one, 18.3 ns against the 10 ns wordline-to-decision limit. The plan therefore keeps the reference branch on whenever `PD` is low. The gate then holds its bias through any idle spell, the reference current (about 86 fJ an evaluation at tt) is counted in the energy, and `PD` turns it off in standby. The `mac` deck times one evaluation that follows 1 us with `EVAL` low against the 10 ns limit (`idle_decision_time`, at ss_cold and ss_hot), and the comparator's own bench times it after 1 us and 1 ms.
 
 ## Benches
 

@@ -37,7 +37,7 @@ proc judge {top} {
             lappend unnamed $instance
             continue
         }
-        lassign [checks::outline $top $use] x1 y1 x2 y2
+        lassign [checks::outline $top $instance] x1 y1 x2 y2
         dict lappend centres [scan $device %d] [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     }
     set problems {}

@@ -2,8 +2,7 @@ namespace eval stenmag {}
 namespace eval checks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cells [dict create]
-    variable magic_type [dict create li1 locali met1 metal1 met2 metal2 met3 metal3 met4 metal4 \
-                             mcon viali via1 via1 via2 via2 via3 via3]
+    variable files [dict create]
 }
 source [file join $checks::root lib stenmag grid.tcl]
 source [file join $checks::root lib stenmag leaf.tcl]
@@ -17,6 +16,7 @@ proc checks::main {check judge paths} {
     }
     set status 0
     foreach path $paths {
+        set checks::files [dict create]
         set name [file rootname [file tail $path]]
         if {[catch {
             set top [load $path]
@@ -51,37 +51,10 @@ proc checks::load {path} {
     }
     set cell [stenmag::mag_read $path]
     dict set cell name [file rootname [file tail $path]]
-
-    # Port records tell which labels are ports, and mag_read does not keep them.
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
-    set ports {}
-    set label -1
-    foreach line $lines {
-        switch -- [lindex [regexp -all -inline {\S+} $line] 0] {
-            rlabel - flabel {
-                incr label
-            }
-            port {
-                if {$label < 0} {
-                    error "$path: a port record before any label"
-                }
-                lappend ports $label
-            }
-        }
-    }
     lassign [dict get $cell scale] a b
     dict set cell magscale [dict get $cell scale]
     dict set cell nm [expr {10.0 * $a / $b}]
-    dict set cell ports $ports
 
-    # FIELDS MAG_READ DOES NOT TEST
-    dict for {instance use} [dict get $cell uses] {
-        if {![dict exists $use transform]} {
-            error "$path: instance $instance has no transform"
-        }
-    }
     set properties [dict get $cell properties]
     if {[dict exists $properties FIXED_BBOX]} {
         set bbox [dict get $properties FIXED_BBOX]
@@ -107,23 +80,43 @@ proc checks::integers {values count} {
 }
 
 # SUBCELLS
-proc checks::subcell {parent name} {
+# As Magic does, a use with a folder reads the cell from that folder, taken from the parent's folder when
+# relative, and a use without one from the parent's folder or the kit's leaves. A cell name stands for
+# one file in the whole hierarchy.
+proc checks::subcell {parent instance} {
     variable root
-    set folders [list [file dirname [dict get $parent path]] [file join $root tech $stenmag::kit leaf]]
-    foreach folder $folders {
-        set path [file join $folder $name.mag]
-        if {[file exists $path]} {
-            set cell [load $path]
-            if {[dict get $cell magscale] ne [dict get $parent magscale]} {
-                error "subcell $name has magscale [dict get $cell magscale], [dict get $parent name] has [dict get $parent magscale]"
+    variable files
+    set use [dict get $parent uses $instance]
+    set name [dict get $use cell]
+    set here [file dirname [dict get $parent path]]
+    if {[dict get $use folder] ne {}} {
+        set path [file normalize [file join $here [dict get $use folder] $name.mag]]
+        if {![file exists $path]} {
+            error "instance $instance: no file for subcell $name at $path"
+        }
+    } elseif {[dict exists $files $name]} {
+        set path [dict get $files $name]
+    } else {
+        set path {}
+        foreach folder [list $here [file join $root tech $stenmag::kit leaf]] {
+            if {[file exists [file join $folder $name.mag]]} {
+                set path [file normalize [file join $folder $name.mag]]
+                break
             }
-            return $cell
+        }
+        if {$path eq {}} {
+            error "no file for subcell $name in $here or [file join $root tech $stenmag::kit leaf]"
         }
     }
-    if {[lindex $folders 0] eq [lindex $folders 1]} {
-        set folders [lrange $folders 0 0]
+    if {[dict exists $files $name] && [dict get $files $name] ne $path} {
+        error "instance $instance: subcell $name is read from [dict get $files $name] and also named at $path"
     }
-    error "no file for subcell $name in [join $folders { or }]"
+    dict set files $name $path
+    set cell [load $path]
+    if {[dict get $cell magscale] ne [dict get $parent magscale]} {
+        error "subcell $name has magscale [dict get $cell magscale], [dict get $parent name] has [dict get $parent magscale]"
+    }
+    return $cell
 }
 
 # Every cell under top, top first, each once
@@ -131,8 +124,8 @@ proc checks::hierarchy {top} {
     set found [list $top]
     set seen [list [dict get $top path]]
     for {set i 0} {$i < [llength $found]} {incr i} {
-        foreach use [dict values [dict get [lindex $found $i] uses]] {
-            set cell [subcell [lindex $found $i] [dict get $use cell]]
+        foreach instance [dict keys [dict get [lindex $found $i] uses]] {
+            set cell [subcell [lindex $found $i] $instance]
             if {[dict get $cell path] ni $seen} {
                 lappend seen [dict get $cell path]
                 lappend found $cell
@@ -155,13 +148,182 @@ proc checks::place {transform rect} {
 }
 
 # The subcell's FIXED_BBOX in the parent's coordinates
-proc checks::outline {parent use} {
-    set cell [subcell $parent [dict get $use cell]]
+proc checks::outline {parent instance} {
+    set use [dict get $parent uses $instance]
+    set cell [subcell $parent $instance]
     set properties [dict get $cell properties]
     if {![dict exists $properties FIXED_BBOX]} {
         error "subcell [dict get $cell name] has no FIXED_BBOX"
     }
     return [place [dict get $use transform] [dict get $properties FIXED_BBOX]]
+}
+
+# Shapes of the given types through the hierarchy, in the cell's coordinates, as {type x1 y1 x2 y2 instance}
+# with the cell's own instance that holds each shape, or {} for the cell's own shapes.
+proc checks::flat {cell types {transform {1 0 0 0 1 0}} {instance {}}} {
+    set found {}
+    dict for {type rects} [dict get $cell layers] {
+        if {$type in $types} {
+            foreach rect $rects {
+                lappend found [list $type {*}[place $transform $rect] $instance]
+            }
+        }
+    }
+    dict for {name use} [dict get $cell uses] {
+        set child [subcell $cell $name]
+        lappend found {*}[flat $child $types [compose $transform [dict get $use transform]] \
+                              [expr {$instance eq {} ? $name : $instance}]]
+    }
+    return $found
+}
+
+proc checks::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
+                [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
+}
+
+# CONNECTIVITY
+# Shapes are {planes x1 y1 x2 y2 ...}. Two shapes join when they share a plane and overlap or share an
+# edge of some length; shapes that meet only at a corner stay apart, as in Magic. Returns a component
+# number for each shape.
+proc checks::components {shapes} {
+    set bin 2000
+    set parent {}
+    set bins [dict create]
+    set index 0
+    foreach shape $shapes {
+        lappend parent $index
+        lassign $shape - x1 - x2
+        for {set b [expr {int(floor(double($x1) / $bin))}]} {$b <= int(floor(double($x2) / $bin))} {incr b} {
+            dict lappend bins $b $index
+        }
+        incr index
+    }
+    dict for {b members} $bins {
+        foreach i $members {
+            lassign [lindex $shapes $i] planes x1 y1 x2 y2
+            foreach j $members {
+                if {$j <= $i} {
+                    continue
+                }
+                lassign [lindex $shapes $j] other ox1 oy1 ox2 oy2
+                set dx [expr {min($x2, $ox2) - max($x1, $ox1)}]
+                set dy [expr {min($y2, $oy2) - max($y1, $oy1)}]
+                if {$dx < 0 || $dy < 0 || $dx + $dy == 0} {
+                    continue
+                }
+                set shared 0
+                foreach plane $planes {
+                    if {$plane in $other} {
+                        set shared 1
+                        break
+                    }
+                }
+                if {$shared} {
+                    set ri [root_of parent $i]
+                    set rj [root_of parent $j]
+                    if {$ri != $rj} {
+                        lset parent $ri $rj
+                    }
+                }
+            }
+        }
+    }
+    return [lmap i [range [llength $shapes]] {root_of parent $i}]
+}
+
+proc checks::root_of {parent_name i} {
+    upvar 1 $parent_name parent
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
+proc checks::range {n} {
+    set list {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend list $i
+    }
+    return $list
+}
+
+# Whether a label touches a shape on one of the planes: a point label on its edge or corner, a label
+# with extent on shared length or area
+proc checks::touches {shape planes x1 y1 x2 y2} {
+    lassign $shape shape_planes ox1 oy1 ox2 oy2
+    set point [expr {$x1 == $x2 && $y1 == $y2}]
+    set dx [expr {min($x2, $ox2) - max($x1, $ox1)}]
+    set dy [expr {min($y2, $oy2) - max($y1, $oy1)}]
+    if {$dx < 0 || $dy < 0 || (!$point && $dx + $dy == 0)} {
+        return 0
+    }
+    foreach plane $planes {
+        if {$plane in $shape_planes} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# NETS
+# The nets of a cell's own conductors, with the port labels of its instances one level down.
+# Returns a dict: shapes (planes x1 y1 x2 y2), net (one number for each shape), names (net -> labels
+# of the cell that touch it), pins (instance,port -> list of nets its labels touch).
+proc checks::nets {cell} {
+    set planes [stenmag::kit planes]
+    set shapes {}
+    dict for {type rects} [dict get $cell layers] {
+        if {[dict exists $planes $type]} {
+            foreach rect $rects {
+                lappend shapes [list [dict get $planes $type] {*}$rect]
+            }
+        }
+    }
+    set net [components $shapes]
+    set names [dict create]
+    foreach label [dict get $cell labels] {
+        lassign $label layer x1 y1 x2 y2 text
+        if {![dict exists $planes $layer]} {
+            continue
+        }
+        foreach shape $shapes id $net {
+            if {[touches $shape [dict get $planes $layer] $x1 $y1 $x2 $y2]} {
+                dict set names $id [lsort -unique [concat [expr {[dict exists $names $id] ? [dict get $names $id] : {}}] [list $text]]]
+            }
+        }
+    }
+    set pins [dict create]
+    dict for {instance use} [dict get $cell uses] {
+        set child [subcell $cell $instance]
+        foreach label [dict get $child labels] {
+            lassign $label layer x1 y1 x2 y2 text
+            if {![dict exists $planes $layer]} {
+                continue
+            }
+            lassign [place [dict get $use transform] [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+            set key $instance,$text
+            if {![dict exists $pins $key]} {
+                dict set pins $key {}
+            }
+            foreach shape $shapes id $net {
+                if {[touches $shape [dict get $planes $layer] $x1 $y1 $x2 $y2]} {
+                    dict set pins $key [lsort -unique [concat [dict get $pins $key] [list $id]]]
+                }
+            }
+        }
+    }
+    return [dict create shapes $shapes net $net names $names pins $pins]
+}
+
+# A net's name for messages: its labels, or its number
+proc checks::net_name {nets id} {
+    if {[dict exists $nets names $id]} {
+        return [join [dict get $nets names $id] /]
+    }
+    return "net $id"
 }
 
 # UNITS

@@ -23,7 +23,7 @@ proc judge {top} {
             lappend problems "instance $instance is a $leaf, not a unit, switch, dummy, tap or ring leaf"
             continue
         }
-        lassign [checks::outline $top $use] x y
+        lassign [checks::outline $top $instance] x y
         dict lappend rows $y [list $x $kind $instance $leaf]
     }
     if {[dict size $rows] == 0 && $problems eq {}} {

@@ -20,7 +20,7 @@ proc judge {top} {
             lappend others $instance
         } elseif {$kind eq "none"} {
             lappend problems "ring tile $instance ($leaf) is drawn in a cell with stenmag_ring none"
-        } elseif {$leaf ni [list ring_$kind ring_${kind}_corner]} {
+        } elseif {$leaf ni [list ring_$kind ring_${kind}_corner ring_${kind}_tie]} {
             lappend problems "ring tile $instance ($leaf) is not of kind $kind"
         } else {
             lappend tiles $instance
@@ -54,7 +54,7 @@ proc loop {top tiles others} {
     set columns {}
     set rows {}
     foreach instance [concat $tiles $others] {
-        lassign [checks::outline $top [dict get $top uses $instance]] x1 y1 x2 y2
+        lassign [checks::outline $top $instance] x1 y1 x2 y2
         lassign [span $x1 $x2 $px] i1 i2
         lassign [span $y1 $y2 $py] j1 j2
         lappend columns $i1 $i2
@@ -135,7 +135,7 @@ proc tie {top kind tiles} {
     set reached {}
     foreach instance $tiles {
         set use [dict get $top uses $instance]
-        set leaf [checks::subcell $top [dict get $use cell]]
+        set leaf [checks::subcell $top $instance]
         dict for {layer rects} [dict get $leaf layers] {
             if {[dict exists $planes $layer]} {
                 foreach rect $rects {
@@ -180,7 +180,7 @@ proc tie {top kind tiles} {
     # PORT LABEL
     set problems {}
     set labels [dict get $top labels]
-    set ports [dict get $top ports]
+    set ports [dict keys [dict get $top ports]]
     if {$ports eq {}} {
         lappend problems "the cell has no port label to tie the ring to"
     } else {
@@ -207,7 +207,7 @@ proc tie {top kind tiles} {
             continue
         }
         incr taps
-        set leaf [checks::subcell $top tap_$kind]
+        set leaf [checks::subcell $top $instance]
         set points [lsearch -all -inline -exact -index 5 [dict get $leaf labels] B]
         if {$points eq {}} {
             lappend problems "tap instance $instance (tap_$kind) has no B port label"

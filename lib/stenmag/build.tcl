@@ -498,6 +498,7 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
     load $cellname -silent
     route_reset
     set mcons {}
+    set ties {}
     set rows_of [dict create]
     set band_index 0
     foreach band $laid {
@@ -545,7 +546,7 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
             if {$net eq $body && [string match below,* $key]} {
                 wire met1 $track 0 $width
                 if {$ring ne "none"} {
-                    ring_tie 0 $width $track
+                    lappend ties $track
                     foreach x [list [expr {$px / 2}] [expr {$width - $px / 2}]] {
                         lappend mcons [list $x [expr {$track / $py}]]
                     }
@@ -605,7 +606,7 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
     }
 
     # RING
-    ring $ring 0 0 $width $height
+    ring $ring 0 0 $width $height $ties
 
     # PINS
     set pins {}

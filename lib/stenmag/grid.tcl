@@ -2,6 +2,8 @@ namespace eval stenmag {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable kit sky130
     variable rules {}
+    variable kit_facts {}
+    variable magic_names [dict create]
     variable build [file join $root build]
 }
 
@@ -27,6 +29,65 @@ proc stenmag::rule {args} {
         error "stenmag: the rules dict has no [join $args .]"
     }
     return [dict get $rules {*}$args]
+}
+
+# KIT FACTS
+proc stenmag::kit {args} {
+    variable root
+    variable kit
+    variable kit_facts
+    if {$kit_facts eq {}} {
+        set path [file join $root tech $kit kit.tcl]
+        if {![file readable $path]} {
+            error "stenmag: no kit facts for kit '$kit' ($path)"
+        }
+        set kit_facts [apply {{path} {source $path; return $kit}} $path]
+    }
+    if {![dict exists $kit_facts {*}$args]} {
+        error "stenmag: the kit facts have no [join $args .]"
+    }
+    return [dict get $kit_facts {*}$args]
+}
+
+# Every name that Magic reads as a layer of the technology, mapped to the name it writes
+proc stenmag::magic_names {tech} {
+    variable magic_names
+    if {[dict exists $magic_names $tech]} {
+        return [dict get $magic_names $tech]
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "stenmag: PDK_ROOT is not set, so the Magic layer names of $tech cannot be read"
+    }
+    set path [file join $::env(PDK_ROOT) $tech libs.tech magic $tech.tech]
+    if {![file readable $path]} {
+        error "stenmag: no Magic technology file for '$tech' ($path)"
+    }
+    set fd [open $path]
+    set lines [split [read $fd] \n]
+    close $fd
+    set names [dict create]
+    set section {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$section eq {}} {
+            set section [lindex $line 0]
+        } elseif {$line eq "end"} {
+            set section {}
+        } elseif {$section eq "types"} {
+            set aliases [split [lindex [regexp -all -inline {\S+} $line] 1] ,]
+            foreach alias $aliases {
+                dict set names $alias [lindex $aliases 0]
+            }
+        }
+    }
+    if {[dict size $names] == 0} {
+        error "stenmag: $path has no types section"
+    }
+    dict set magic_names $tech $names
+    return $names
 }
 
 # UNITS

@@ -12,7 +12,7 @@ proc stenmag::mag_read {path} {
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "stenmag: $path is not a Magic cell"
     }
-    set cell [dict create path $path labels {} properties {} uses {} scale {1 1}]
+    set cell [dict create path $path tech {} labels {} ports {} properties {} uses {} scale {1 1}]
     set layers [dict create]
     set section {}
     set use {}
@@ -23,14 +23,39 @@ proc stenmag::mag_read {path} {
         if {$line eq {}} {
             continue
         }
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+        # Magic reads nothing after the end marker.
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            if {$name eq "end"} {
+                set section end
+                break
+            }
+            if {$name in {checkpaint labels properties error_s error_p error_ps}} {
+                set section $name
+                continue
+            }
+            if {[dict get $cell tech] eq {}} {
+                error "stenmag: $path line $number: layer $name before a tech line"
+            }
+            set names [magic_names [dict get $cell tech]]
+            if {![dict exists $names $name]} {
+                error "stenmag: $path line $number: '$name' is no layer of [dict get $cell tech]"
+            }
+            set section [dict get $names $name]
             continue
         }
         set words [regexp -all -inline {\S+} $line]
         set key [lindex $words 0]
         switch -- $key {
-            magic - tech - timestamp - box {
-                if {$key eq "box" && $use ne {}} {
+            magic - timestamp {
+            }
+            tech {
+                if {[llength $words] != 2} {
+                    error "stenmag: $path line $number: unreadable tech line '$line'"
+                }
+                dict set cell tech [lindex $words 1]
+            }
+            box {
+                if {$use ne {}} {
                     if {![regexp {^box( -?\d+){4}$} $line]} {
                         error "stenmag: $path line $number: unreadable box '$line'"
                     }
@@ -60,7 +85,18 @@ proc stenmag::mag_read {path} {
                     ![string is integer -strict $x2] || ![string is integer -strict $y2]} {
                     error "stenmag: $path line $number: unreadable label '$line'"
                 }
+                if {[dict get $cell tech] ne {} && [dict exists [magic_names [dict get $cell tech]] $layer]} {
+                    set layer [dict get [magic_names [dict get $cell tech]] $layer]
+                }
                 dict lappend cell labels [list $layer $x1 $y1 $x2 $y2 $text]
+            }
+            port {
+                # port INDEX SIDES USE CLASS, for the label just above
+                set label [expr {[llength [dict get $cell labels]] - 1}]
+                if {$label < 0 || ![string is integer -strict [lindex $words 1]]} {
+                    error "stenmag: $path line $number: unreadable port record '$line'"
+                }
+                dict set cell ports $label [lrange $words 1 end]
             }
             string {
                 # Keep the value as written: a list property such as stenmag_rows carries its braces.
@@ -71,10 +107,10 @@ proc stenmag::mag_read {path} {
             }
             use {
                 set use [lindex $words 2]
-                if {[llength $words] < 3 || [dict exists $cell uses $use]} {
+                if {[llength $words] < 3 || [llength $words] > 4 || [dict exists $cell uses $use]} {
                     error "stenmag: $path line $number: a use without a unique instance name"
                 }
-                dict set cell uses $use [dict create cell [lindex $words 1]]
+                dict set cell uses $use [dict create cell [lindex $words 1] folder [lindex $words 3]]
             }
             transform {
                 if {$use eq {}} {
@@ -88,18 +124,20 @@ proc stenmag::mag_read {path} {
             array {
                 error "stenmag: $path line $number: arrayed uses are not read"
             }
-            port - parameters - node - equiv - end {
+            parameters - node - equiv {
             }
             default {
-                if {$section eq "end"} {
-                    continue
-                }
                 error "stenmag: $path line $number: unreadable line '$line'"
             }
         }
     }
     if {$section ne "end"} {
         error "stenmag: $path has no end marker"
+    }
+    dict for {instance placed} [dict get $cell uses] {
+        if {![dict exists $placed transform]} {
+            error "stenmag: $path: instance $instance has no transform"
+        }
     }
     dict set cell layers $layers
     return $cell

@@ -7,21 +7,39 @@ proc stenmag::place_cell {cellname instance x y} {
     identify $instance
 }
 
-proc stenmag::ring {kind x1 y1 x2 y2} {
+# Each side column holds a tie tile, two steps tall with its mcon at its centre, at every y in ties, where
+# a body track crosses the ring. The mcon sits at the column's centre, half a step off the li1 tracks,
+# so it belongs to a leaf and not to the routing.
+proc stenmag::ring {kind x1 y1 x2 y2 {ties {}}} {
     property stenmag_ring $kind
     if {$kind eq "none"} {
         return {}
     }
     set straight ring_$kind
     set corner ring_${kind}_corner
+    set tie ring_${kind}_tie
     lassign [mag_bbox [leaf $straight]] - - step_x step_y
     set px [pitch x]
     set py [pitch y]
     if {$step_x != $px || $step_y != $py} {
         error "stenmag: leaf $straight is not one grid step"
     }
+    lassign [mag_bbox [leaf $tie]] - - tie_x tie_y
+    if {$tie_x != $px || $tie_y != 2 * $py} {
+        error "stenmag: leaf $tie is not one grid step wide and two tall"
+    }
     if {($x2 - $x1) % $px || ($y2 - $y1) % $py || $x2 - $x1 < 3 * $px || $y2 - $y1 < 3 * $py} {
         error "stenmag: ring [um $x1] [um $y1] [um $x2] [um $y2] is not a whole number of steps"
+    }
+    set tie_rows {}
+    foreach y [lsort -integer -unique $ties] {
+        if {($y - $y1) % $py || $y - $py < $y1 + $py || $y + $py > $y2 - $py} {
+            error "stenmag: a ring tie at y [um $y] um does not fit the side columns"
+        }
+        if {[llength $tie_rows] && $y - [lindex $tie_rows end] < 2 * $py} {
+            error "stenmag: ring ties at y [um [lindex $tie_rows end]] and [um $y] um overlap"
+        }
+        lappend tie_rows $y
     }
     set tiles {}
     foreach {x y} [list $x1 $y1 [expr {$x2 - $px}] $y1 $x1 [expr {$y2 - $py}] [expr {$x2 - $px}] [expr {$y2 - $py}]] {
@@ -31,7 +49,14 @@ proc stenmag::ring {kind x1 y1 x2 y2} {
         lappend tiles [list $straight $x $y1] [list $straight $x [expr {$y2 - $py}]]
     }
     for {set y [expr {$y1 + $py}]} {$y < $y2 - $py} {incr y $py} {
-        lappend tiles [list $straight $x1 $y] [list $straight [expr {$x2 - $px}] $y]
+        set leaf $straight
+        if {[expr {$y + $py}] in $tie_rows} {
+            set leaf $tie
+        }
+        lappend tiles [list $leaf $x1 $y] [list $leaf [expr {$x2 - $px}] $y]
+        if {$leaf eq $tie} {
+            incr y $py
+        }
     }
     set n 0
     foreach tile $tiles {
@@ -39,18 +64,4 @@ proc stenmag::ring {kind x1 y1 x2 y2} {
         place_cell $cellname ring_[incr n] $x $y
     }
     return $tiles
-}
-
-# An mcon from a met1 track onto the ring's li1, at the centre of each side column
-proc stenmag::ring_tie {x1 x2 y} {
-    set size [db [rule mcon size]]
-    set half [expr {$size / 2}]
-    lassign [rule mcon enclosure above] around along
-    set around [db $around]
-    set along [db $along]
-    set centre [expr {[pitch x] / 2}]
-    foreach x [list [expr {$x1 + $centre}] [expr {$x2 - $centre}]] {
-        paint_box met1 [expr {$x - $half - $along}] [expr {$y - $half - $around}] [expr {$x + $half + $along}] [expr {$y + $half + $around}]
-        paint_box mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
 }

@@ -18,57 +18,56 @@ proc judge {top} {
         return {}
     }
     set matched [dict get $properties stenmag_matched]
-    if {$matched eq {} && $primitive in $matched_kinds} {
-        return [list "stenmag_matched is empty on a $primitive"]
+    if {$matched eq {}} {
+        if {$primitive in $matched_kinds} {
+            return [list "stenmag_matched is empty on a $primitive"]
+        }
+        return {}
     }
     set indices [lmap device $matched {expr {[string is digit -strict $device] ? [scan $device %d] : -1}}]
     if {-1 in $indices || [llength [lsort -unique $indices]] != [llength $indices]} {
         return [list "stenmag_matched '$matched' is not a list of distinct device indices"]
     }
+    if {[llength $indices] < 2} {
+        return [list "stenmag_matched '$matched' names one device, and a matched list needs two or more"]
+    }
 
-    # UNIT CENTRES
-    set centres [dict create]
-    set unnamed {}
-    dict for {instance use} [dict get $top uses] {
-        if {![regexp {^r[0-9]+_[0-9]+_unit([0-9]*)$} $instance -> device]} {
-            continue
-        }
-        if {$device eq {}} {
-            lappend unnamed $instance
-            continue
-        }
-        lassign [checks::outline $top $instance] x1 y1 x2 y2
-        dict lappend centres [scan $device %d] [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
-    set problems {}
-    if {$unnamed ne {}} {
-        lappend problems "unit instances [join $unnamed {, }] name no device (unit<k>)"
-    }
-    set all {}
-    foreach device $indices {
-        if {![dict exists $centres $device]} {
-            lappend problems "matched device $device has no unit instances"
-            continue
-        }
-        lappend all {*}[dict get $centres $device]
-    }
+    # UNITS
+    lassign [units $top] units problems
     if {$problems ne {}} {
         return $problems
+    }
+
+    # DEVICES
+    # The layout does not say which index names which device, so the list is held to the count of devices
+    # that the units form, and every device is judged.
+    set devices [dict create]
+    foreach unit $units {
+        dict lappend devices [dict get $unit device] $unit
+    }
+    set names [lsort -dictionary [dict keys $devices]]
+    if {[llength $names] != [llength $indices]} {
+        set formed [lmap name $names {
+            set count [llength [dict get $devices $name]]
+            string cat $name " ($count unit[expr {$count == 1 ? {} : {s}}])"
+        }]
+        set formed [expr {$formed eq {} ? "none" : [join $formed {, }]}]
+        return [list "stenmag_matched names [llength $indices] devices, but the units form [llength $names]: $formed"]
     }
 
     # OFFSETS
     # One manufacturing step off fails, so the offset must stay below it.
     set step [stenmag::rule grid db]
     set tolerance [checks::length $top $step]
-    lassign [mean $all] cx cy
-    foreach device $indices {
-        set places [dict get $centres $device]
-        lassign [mean $places] x y
+    lassign [gate_centroid $units] cx cy
+    foreach name $names {
+        set members [dict get $devices $name]
+        lassign [gate_centroid $members] x y
         set dx [expr {$x - $cx}]
         set dy [expr {$y - $cy}]
         if {abs($dx) > $tolerance - 1e-6 || abs($dy) > $tolerance - 1e-6} {
-            set count [llength $places]
-            lappend problems "device $device centroid is [checks::um $top $dx] um in x and [checks::um $top $dy] um in y\
+            set count [llength $members]
+            lappend problems "device $name centroid is [checks::um $top $dx] um in x and [checks::um $top $dy] um in y\
                 off the centroid of all matched units ($count unit[expr {$count == 1 ? {} : {s}}],\
                 each offset must stay below [format %.3f $step] um)"
         }
@@ -76,15 +75,107 @@ proc judge {top} {
     return $problems
 }
 
-proc mean {points} {
+# UNIT FINDING
+# A leaf with gate area is a unit when one of its ports reaches a net that no tap ties, and its device is
+# named by the nets of its D and G ports. A leaf whose ports all reach the body is a dummy.
+# Returns the units as dicts of instance, device and gates {x1 y1 x2 y2 ...}, and the problems found.
+proc units {top} {
+    set nets [checks::nets $top]
+    set ports [dict get $nets pins]
+
+    set gates [dict create]
+    set own 0
+    foreach shape [checks::flat $top [dict keys [stenmag::kit gates]]] {
+        lassign $shape type x1 y1 x2 y2 instance
+        if {$instance eq {}} {
+            incr own
+        } else {
+            dict lappend gates $instance [list $x1 $y1 $x2 $y2]
+        }
+    }
+    set problems {}
+    if {$own} {
+        lappend problems "the cell draws $own gate rectangle[expr {$own == 1 ? {} : {s}}] of its own, outside any leaf"
+    }
+
+    set body {}
+    set reached [dict create]
+    dict for {key ids} $ports {
+        regexp {^(.*),([^,]*)$} $key -> instance port
+        dict set reached $instance $port $ids
+        if {$port eq "B" && ![dict exists $gates $instance]} {
+            lappend body {*}$ids
+        }
+    }
+
+    set units {}
+    dict for {instance rects} $gates {
+        set leaf [dict get $top uses $instance cell]
+        set on [expr {[dict exists $reached $instance] ? [dict get $reached $instance] : {}}]
+        set signals {}
+        set loose {}
+        dict for {port ids} $on {
+            if {$ids eq {}} {
+                lappend loose $port
+            }
+            foreach id $ids {
+                if {$id ni $body} {
+                    lappend signals [checks::net_name $nets $id]
+                }
+            }
+        }
+
+        # DUMMIES
+        if {$signals eq {}} {
+            set loose [lsort -unique $loose]
+            if {$on eq {}} {
+                lappend problems "instance $instance ($leaf) has gate area but no port"
+            } elseif {$loose ne {}} {
+                lappend problems "instance $instance ($leaf) has gate area, and its [join $loose { and }]\
+                    reach[expr {[llength $loose] == 1 ? {es} : {}}] no net, so it is neither a unit nor a dummy"
+            }
+            continue
+        }
+
+        set device {}
+        set faults {}
+        foreach port {D G} {
+            if {![dict exists $on $port]} {
+                lappend faults "has no $port port"
+            } elseif {[llength [dict get $on $port]] == 0} {
+                lappend faults "its $port reaches no net"
+            } elseif {[llength [dict get $on $port]] > 1} {
+                lappend faults "its $port reaches [join [lmap id [dict get $on $port] {checks::net_name $nets $id}] { and }]"
+            } else {
+                lappend device $port=[checks::net_name $nets [dict get $on $port]]
+            }
+        }
+        if {$faults ne {}} {
+            set signals [lsort -unique $signals]
+            lappend problems "instance $instance ($leaf) reaches the signal net[expr {[llength $signals] == 1 ? {} : {s}}]\
+                [join $signals {, }] but [join $faults { and }], so its device cannot be told"
+            continue
+        }
+        lappend units [dict create instance $instance device [join $device] gates $rects]
+    }
+    return [list $units $problems]
+}
+
+# Centroid of the units' gate rectangles, each weighed by its area
+proc gate_centroid {units} {
+    set area 0.0
     set sx 0.0
     set sy 0.0
-    foreach point $points {
-        lassign $point x y
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
+    foreach unit $units {
+        foreach rect [dict get $unit gates] {
+            lassign $rect x1 y1 x2 y2
+            set a [expr {double($x2 - $x1) * ($y2 - $y1)}]
+            set area [expr {$area + $a}]
+            set sx [expr {$sx + $a * ($x1 + $x2) / 2.0}]
+            set sy [expr {$sy + $a * ($y1 + $y2) / 2.0}]
+        }
     }
-    return [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+    return [list [expr {$sx / $area}] [expr {$sy / $area}]]
 }
 
 checks::main centroid judge $argv

@@ -295,6 +295,8 @@ proc checks::nets {cell} {
             }
         }
     }
+    # A port label stands on the leaf's own shapes under it, as Magic attaches a label to its material, so
+    # the leaf's shapes and not the label's point meet the cell's wires.
     set pins [dict create]
     dict for {instance use} [dict get $cell uses] {
         set child [subcell $cell $instance]
@@ -303,19 +305,54 @@ proc checks::nets {cell} {
             if {![dict exists $planes $layer]} {
                 continue
             }
-            lassign [place [dict get $use transform] [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+            set label_planes [dict get $planes $layer]
+            set under {}
+            dict for {type rects} [dict get $child layers] {
+                if {![dict exists $planes $type]} {
+                    continue
+                }
+                foreach rect $rects {
+                    set shape [list [dict get $planes $type] {*}$rect]
+                    if {[touches $shape $label_planes $x1 $y1 $x2 $y2]} {
+                        lappend under $shape
+                    }
+                }
+            }
+            if {$under eq {}} {
+                set under [list [list $label_planes $x1 $y1 $x2 $y2]]
+            }
             set key $instance,$text
             if {![dict exists $pins $key]} {
                 dict set pins $key {}
             }
-            foreach shape $shapes id $net {
-                if {[touches $shape [dict get $planes $layer] $x1 $y1 $x2 $y2]} {
-                    dict set pins $key [lsort -unique [concat [dict get $pins $key] [list $id]]]
+            foreach piece $under {
+                set placed [list [lindex $piece 0] {*}[place [dict get $use transform] [lrange $piece 1 4]]]
+                foreach shape $shapes id $net {
+                    if {[meet $placed $shape]} {
+                        dict set pins $key [lsort -unique [concat [dict get $pins $key] [list $id]]]
+                    }
                 }
             }
         }
     }
     return [dict create shapes $shapes net $net names $names pins $pins]
+}
+
+# Whether two shapes share a plane and an edge of some length or an area
+proc checks::meet {a b} {
+    lassign $a planes x1 y1 x2 y2
+    lassign $b other ox1 oy1 ox2 oy2
+    set dx [expr {min($x2, $ox2) - max($x1, $ox1)}]
+    set dy [expr {min($y2, $oy2) - max($y1, $oy1)}]
+    if {$dx < 0 || $dy < 0 || ($dx + $dy == 0 && !($x1 == $x2 && $y1 == $y2))} {
+        return 0
+    }
+    foreach plane $planes {
+        if {$plane in $other} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # A net's name for messages: its labels, or its number

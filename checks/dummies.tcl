@@ -1,50 +1,104 @@
 source [file join [file dirname [info script]] common.tcl]
 
-proc leaf_kind {name} {
-    foreach {pattern kind} {unit* device switch* device dummy* dummy tap* tap ring_* ring} {
-        if {[string match $pattern $name]} {
-            return $kind
-        }
+# LEAF KINDS
+# A leaf with gate area is a dummy when its only port is B, else a device, and its device type comes from
+# its gate layer. A leaf without gate area is a tap when it has a B port. Ring segments, corners and ties
+# carry no port and are passed over.
+proc leaf_kind {cell} {
+    set types [lsort -unique [lmap shape [checks::flat $cell [dict keys [stenmag::kit gates]]] {lindex $shape 0}]]
+    set ports [lsort -unique [lmap label [dict get $cell labels] {lindex $label end}]]
+    if {$types eq {}} {
+        return [list [expr {"B" in $ports ? "tap" : {}}] {}]
     }
-    return {}
+    set type [join [lmap type $types {stenmag::kit gates $type}] +]
+    if {$ports eq {B}} {
+        return [list dummy $type]
+    }
+    # A switch row may break its diffusion between segments and a unit row may not, so the two are told
+    # apart by the leaf's name.
+    if {[string match switch_* [dict get $cell name]]} {
+        return [list switch $type]
+    }
+    return [list unit $type]
 }
 
 # Rows are keyed by the lower y of each leaf's placed FIXED_BBOX, which is its origin y when unrotated.
 proc judge {top} {
     set rows [dict create]
-    set problems {}
     dict for {instance use} [dict get $top uses] {
         set leaf [dict get $use cell]
-        set kind [leaf_kind $leaf]
-        if {$kind eq "ring"} {
-            continue
-        }
+        lassign [leaf_kind [checks::subcell $top $instance]] kind type
         if {$kind eq {}} {
-            lappend problems "instance $instance is a $leaf, not a unit, switch, dummy, tap or ring leaf"
             continue
         }
-        lassign [checks::outline $top $instance] x y
-        dict lappend rows $y [list $x $kind $instance $leaf]
+        lassign [checks::outline $top $instance] x1 y1 x2
+        dict lappend rows $y1 [dict create x1 $x1 x2 $x2 kind $kind type $type instance $instance leaf $leaf]
     }
-    if {[dict size $rows] == 0 && $problems eq {}} {
+    if {[dict size $rows] == 0} {
         return [list "holds no leaf instances"]
     }
 
-    # ROW ENDS
+    # A switch leaf's diffusion reaches past its outline, so the switch primitive leaves one placement
+    # step between its end switches and their dummies.
+    set step [checks::length $top [stenmag::rule grid x]]
+    set problems {}
     foreach y [lsort -real [dict keys $rows]] {
-        set row [lsort -real -index 0 [dict get $rows $y]]
-        set inner [lsearch -all -inline -not -exact -index 1 $row tap]
-        if {[lsearch -exact -index 1 $inner device] < 0} {
+        set row [lsort -command by_x [dict get $rows $y]]
+        set devices [lsearch -all -regexp [lmap item $row {dict get $item kind}] {^(unit|switch)$}]
+        if {$devices eq {}} {
             continue
         }
-        foreach end {left right} item [list [lindex $inner 0] [lindex $inner end]] {
-            lassign $item x kind instance leaf
-            if {$kind ne "dummy"} {
-                lappend problems "row at y [checks::um $top $y] um: the $end end is $instance ($leaf) at x [checks::um $top $x] um, not a dummy"
+        set at "row at y [checks::um $top $y] um"
+        set types [lsort -unique [lmap i $devices {dict get [lindex $row $i] type}]]
+        if {[llength $types] > 1} {
+            lappend problems "$at: holds [join $types { and }] devices in one row"
+            continue
+        }
+        set type [lindex $types 0]
+
+        # ROW ENDS
+        foreach end {left right} index [list [lindex $devices 0] [lindex $devices end]] side {-1 1} {
+            set device [lindex $row $index]
+            set neighbour [lindex $row [expr {$index + $side}]]
+            set allowed [expr {[dict get $device kind] eq "switch" ? $step : 0}]
+            if {$neighbour eq {} || [dict get $neighbour kind] ne "dummy"} {
+                lappend problems "$at: the $end end is [dict get $device instance] ([dict get $device leaf])\
+                    at x [checks::um $top [dict get $device x1]] um, not a dummy"
+                continue
+            }
+            set dummy "the $end dummy [dict get $neighbour instance] ([dict get $neighbour leaf])"
+            set gap [expr {$side < 0 ? [dict get $device x1] - [dict get $neighbour x2] \
+                                     : [dict get $neighbour x1] - [dict get $device x2]}]
+            if {$gap < 0 || $gap > $allowed} {
+                set limit [expr {$allowed ? "more than the [checks::um $top $allowed] um step a switch row leaves" : "not abutting it"}]
+                lappend problems "$at: $dummy is [checks::um $top [expr {abs($gap)}]] um\
+                    [expr {$gap < 0 ? "into" : "away from"}] [dict get $device instance], $limit"
+            }
+            if {[dict get $neighbour type] ne $type} {
+                lappend problems "$at: $dummy is [dict get $neighbour type], the row's devices are $type"
+            }
+        }
+
+        # GAPS
+        foreach i [lrange $devices 0 end-1] j [lrange $devices 1 end] {
+            set a [lindex $row $i]
+            set b [lindex $row $j]
+            if {[dict get $a kind] eq "switch" && [dict get $b kind] eq "switch"} {
+                continue
+            }
+            set gap [expr {[dict get $b x1] - [dict get $a x2]}]
+            if {$gap != 0} {
+                lappend problems "$at: [dict get $a instance] and [dict get $b instance] do not abut\
+                    ([dict get $a instance] ends at x [checks::um $top [dict get $a x2]] um,\
+                    [dict get $b instance] starts at x [checks::um $top [dict get $b x1]] um)"
             }
         }
     }
     return $problems
+}
+
+proc by_x {a b} {
+    expr {[dict get $a x1] < [dict get $b x1] ? -1 : [dict get $a x1] > [dict get $b x1]}
 }
 
 checks::main dummies judge $argv

@@ -9,9 +9,12 @@ proc judge {top} {
         set is_top [expr {[dict get $cell path] eq [dict get $top path]}]
         set prefix [expr {$is_top ? {} : "subcell [dict get $cell name]: "}]
         set found [concat [manufacturing $cell] [placement $cell] [whole_steps $cell $is_top]]
+        # Leaves are drawn by hand; the cells that place instances are routed, and their wires keep to tracks.
+        if {$is_top || [dict size [dict get $cell uses]]} {
+            lappend found {*}[tracks $cell] {*}[crossings $cell]
+        }
         lappend problems {*}[lmap problem $found {string cat $prefix $problem}]
     }
-    lappend problems {*}[tracks $top]
     return $problems
 }
 
@@ -70,8 +73,8 @@ proc placement {cell} {
         if {![checks::on_step $x $px] || ![checks::on_step $y $py]} {
             lappend problems "instance $instance origin [checks::um $cell $x $y] um is off the [steps] placement grid"
         }
-        if {[dict exists [dict get [checks::subcell $cell [dict get $use cell]] properties] FIXED_BBOX]} {
-            lassign [checks::outline $cell $use] x y
+        if {[dict exists [dict get [checks::subcell $cell $instance] properties] FIXED_BBOX]} {
+            lassign [checks::outline $cell $instance] x y
             if {![checks::on_step $x $px] || ![checks::on_step $y $py]} {
                 lappend problems "instance $instance FIXED_BBOX corner [checks::um $cell $x $y] um is off the [steps] placement grid"
             }
@@ -86,15 +89,20 @@ proc whole_steps {cell is_top} {
     if {![dict exists $properties FIXED_BBOX]} {
         return [expr {$is_top ? {} : [list "no FIXED_BBOX"]}]
     }
+    set px [checks::length $cell [stenmag::rule grid x]]
+    set py [checks::length $cell [stenmag::rule grid y]]
     lassign [dict get $properties FIXED_BBOX] x1 y1 x2 y2
+    set problems {}
+    if {![checks::on_step $x1 $px] || ![checks::on_step $y1 $py]} {
+        lappend problems "FIXED_BBOX corner [checks::um $cell $x1 $y1] um is off the [steps] placement grid"
+    }
     set width [expr {$x2 - $x1}]
     set height [expr {$y2 - $y1}]
-    if {[checks::on_step $width [checks::length $cell [stenmag::rule grid x]]]
-            && [checks::on_step $height [checks::length $cell [stenmag::rule grid y]]]} {
-        return {}
+    if {![checks::on_step $width $px] || ![checks::on_step $height $py]} {
+        lappend problems "FIXED_BBOX [checks::um $cell $x1 $y1 $x2 $y2] um is [checks::um $cell $width] x [checks::um $cell $height] um,\
+            not a whole number of [steps] steps"
     }
-    return [list "FIXED_BBOX [checks::um $cell $x1 $y1 $x2 $y2] um is [checks::um $cell $width] x [checks::um $cell $height] um,\
-        not a whole number of [steps] steps"]
+    return $problems
 }
 
 # TRACKS
@@ -108,7 +116,7 @@ proc tracks {cell} {
         if {![dict exists $rule direction]} {
             continue
         }
-        set type [dict get $checks::magic_type $layer]
+        set type [stenmag::kit magic layers $layer]
         if {![dict exists $layers $type]} {
             continue
         }
@@ -118,7 +126,7 @@ proc tracks {cell} {
         set halves [half_extents $layer]
         set conductor {}
         foreach member [list $layer {*}[vias_on $layer]] {
-            set member_type [dict get $checks::magic_type $member]
+            set member_type [stenmag::kit magic layers $member]
             if {[dict exists $layers $member_type]} {
                 foreach rect [dict get $layers $member_type] {
                     lappend conductor [across $rect $vertical]
@@ -126,17 +134,65 @@ proc tracks {cell} {
             }
         }
         set allowed [alternatives [lmap half $halves {format %.3f $half}]]
+        set lengths [lmap half $halves {checks::length $cell $half}]
         foreach rect [dict get $layers $type] {
             lassign [across $rect $vertical] low high start end
+            set exposed 0
+            set off 0
             foreach edge [list $low $high] sign {-1 1} side [lrange $sides 1 2] {
                 if {[covered $edge $sign $start $end $conductor]} {
                     continue
                 }
-                if {![on_track $edge $sign $pitch [lmap half $halves {checks::length $cell $half}]]} {
+                incr exposed
+                if {![on_track $edge $sign $pitch $lengths]} {
+                    incr off
                     lappend problems "$type rect [checks::um $cell {*}$rect] um: [lindex $side 0] edge at [lindex $sides 0]\
                         [checks::um $cell $edge] um is not $allowed um [lrange $side 1 end] a $layer track\
                         (every [format %.3f [dict get $rule pitch]] um)"
                 }
+            }
+            # Both edges free: each may sit at an allowed distance from a different track, so they must share one.
+            if {$exposed == 2 && $off == 0 && ![centred $low $high $pitch $lengths]} {
+                lappend problems "$type rect [checks::um $cell {*}$rect] um: its edges at [lindex $sides 0]\
+                    [checks::um $cell $low] and [checks::um $cell $high] um are not centred on one $layer track\
+                    with a half width of $allowed um"
+            }
+        }
+    }
+    return $problems
+}
+
+# VIAS
+# Every via cut of the cell's own, centred on a crossing of the tracks of its two layers
+proc crossings {cell} {
+    set layers [dict get $cell layers]
+    set problems {}
+    dict for {kind rule} [checks::rules] {
+        if {![dict exists $rule below]} {
+            continue
+        }
+        set type [stenmag::kit magic layers $kind]
+        if {![dict exists $layers $type]} {
+            continue
+        }
+        set pitch [dict create]
+        foreach side {below above} {
+            set layer [dict get $rule $side]
+            set axis [expr {[stenmag::rule $layer direction] eq "vertical" ? "x" : "y"}]
+            dict set pitch $axis [list $layer [stenmag::rule $layer pitch]]
+        }
+        if {[dict size $pitch] != 2} {
+            error "$kind joins two layers that run the same way"
+        }
+        lassign [dict get $pitch x] across_x step_x
+        lassign [dict get $pitch y] across_y step_y
+        foreach rect [dict get $layers $type] {
+            lassign $rect x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2.0}]
+            set y [expr {($y1 + $y2) / 2.0}]
+            if {![checks::on_step $x [checks::length $cell $step_x]] || ![checks::on_step $y [checks::length $cell $step_y]]} {
+                lappend problems "$type at [checks::um $cell $x $y] um is not on a crossing of $across_x and $across_y tracks\
+                    (every [format %.3f $step_x] um in x and [format %.3f $step_y] um in y)"
             }
         }
     }
@@ -181,6 +237,20 @@ proc across {rect vertical} {
         return [list $x1 $x2 $y1 $y2]
     }
     return [list $y1 $y2 $x1 $x2]
+}
+
+proc centred {low high pitch halves} {
+    set centre [expr {($low + $high) / 2.0}]
+    set half [expr {($high - $low) / 2.0}]
+    if {![checks::on_step $centre $pitch]} {
+        return 0
+    }
+    foreach allowed $halves {
+        if {abs($half - $allowed) < 1e-6} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc on_track {edge sign pitch halves} {

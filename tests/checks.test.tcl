@@ -31,6 +31,45 @@ fails check/grid_li1_off grid grid_li1_off {
 }
 fails check/grid_fine_off grid grid_fine_off {"metal1 rect 0.000 1.630 4.6025 1.770 um is off the 5 nm grid (magscale 1 4)"} {"*edge*"}
 
+# Vias: the via1 cut of the base pair one 5 nm step right within its pads
+fails check/grid_via_step grid grid_via_step {"via1 at 6.905 1.700 um is not on a crossing of met2 and met1 tracks *"} {"*edge*"}
+# Vias: the via1 cut and its met2 pads 0.23 um right of the crossing
+fails check/grid_via_off grid grid_via_off {"via1 at 7.130 1.700 um is not on a crossing *"}
+passes check/grid_base_diffpair grid base_diffpair
+# Wires: one met1 rect on its track, the clean cell of the cases below
+passes check/grid_wire_clean grid grid_wire_clean
+# Wires: the bottom edge 0.07 um below a track and the top edge 0.13 um above the next
+fails check/grid_edges_apart grid grid_edges_apart {"metal1 rect 0.000 1.630 4.600 2.170 um: its edges at y 1.630 and 2.170 um are not centred on one met1 track *"}
+# Wires: both edges 0.13 um from the same track, as a via pad has them
+passes check/grid_wire_wide grid grid_wire_wide
+# Hierarchy: the base pair with one met1 track wire one 5 nm step up, placed in a parent
+fails check/grid_sub_parent_off grid grid_sub_parent_off {"subcell grid_sub_wire_off: metal1 rect 2.890 1.295 11.415 1.435 um: bottom edge *"}
+passes check/grid_sub_parent_clean grid grid_sub_parent_clean
+# Outline: the base pair's FIXED_BBOX moved one 5 nm step right, width and height kept
+fails check/grid_top_corner_off grid grid_top_corner_off {"FIXED_BBOX corner 0.005 0.000 um is off the 0.460 x 0.340 um placement grid"}
+passes check/grid_top_corner_step grid grid_top_corner_step
+# Layer names: the off-track wire of grid_wire_off under Magic's alias m1
+fails check/grid_alias_off grid grid_alias_off {"metal1 rect 0.000 1.635 4.600 1.775 um: bottom edge *"}
+passes check/grid_alias_clean grid grid_alias_clean
+
+# READING
+# A layer that sky130A does not have
+fails check/read_layer_unknown grid read_layer_unknown {"cannot judge: * line 5: 'metal9' is no layer of sky130A"}
+# A cell of the made-up kit nokit
+fails check/read_tech_nokit grid read_tech_nokit {"cannot judge: stenmag: no Magic technology file for 'nokit' *"}
+# The left dummy of the base pair moved below the end marker, where Magic does not read it
+fails check/read_after_end dummies read_after_end {"*r1_3_unit0*"}
+# An off-grid instance below the end marker of grid_clean
+passes check/read_after_end_clean grid read_after_end_clean
+# The tap of grid_clean read from read_folder/, whose outline is one 5 nm step wider
+fails check/read_folder_other grid read_folder_other {"subcell tap_p: FIXED_BBOX 0.000 0.000 0.925 1.360 um is 0.925 x 1.360 um, not a whole number *"}
+# The same use naming the kit's leaf folder
+passes check/read_folder_kit grid read_folder_kit
+# A use naming a folder that does not exist
+fails check/read_folder_missing grid read_folder_missing {"cannot judge: instance r1_1_tap: no file for subcell tap_p at *"}
+# The base pair with its last tap read from read_folder/ and the others from the kit
+fails check/read_folder_twice grid read_folder_twice {"cannot judge: instance r1_8_tap: subcell tap_p is read from * and also named at *"}
+
 # BUILT DIFFERENTIAL PAIR
 foreach check {grid centroid dummies rings} {
     passes check/diffpair_$check $check [file join $root build mag diffpair.mag]

@@ -1,10 +1,39 @@
 source [file join [file dirname [info script]] checks_lib.tcl]
 
-# DUMMIES
+# ROW ENDS
 passes check/dummies_clean dummies dummies_clean
+passes check/dummies_base_diffpair dummies base_diffpair
+passes check/dummies_base_crosspair dummies base_crosspair
+passes check/dummies_base_mirror dummies base_mirror
 fails check/dummies_left_missing dummies dummies_left_missing \
     {"row at y 2.040 um: the left end is r2_2_unit0 (unit_nfet) at x 0.920 um, not a dummy"} {"*right end*" "*y 0.340*"}
 fails check/dummies_right_missing dummies dummies_right_missing \
     {"row at y 2.040 um: the right end is r2_4_unit0 (unit_nfet) at x 4.600 um, not a dummy"} {"*left end*" "*y 0.340*"}
+# The base pair with its left tap and left dummy swapped, the tap between the dummy and the first unit
+fails check/dummies_dummy_outside_tap dummies dummies_dummy_outside_tap \
+    {"row at y 2.040 um: the left end is r1_3_unit0 (unit_nfet) at x 3.220 um, not a dummy"} {"*right*"}
+# The base pair with its right dummy moved 46 um right, past the right tap
+fails check/dummies_far_dummy dummies dummies_far_dummy \
+    {"row at y 2.040 um: the right end is r1_6_unit0 (unit_nfet) at x 8.740 um, not a dummy"} {"*left*"}
+# The base pair with its right dummy moved 5 nm right
+fails check/dummies_dummy_step dummies dummies_dummy_step \
+    {"row at y 2.040 um: the right dummy r1_7_dummy (dummy_nfet) is 0.005 um away from r1_6_unit0, not abutting it"}
+# The base cross pair with its right dummy drawn by dummy_nfet
+fails check/dummies_wrong_type dummies dummies_wrong_type \
+    {"row at y 2.040 um: the right dummy r1_7_dummy (dummy_nfet) is nfet_01v8, the row's devices are pfet_01v8"} {"*left*"}
+
+# SWITCH ROWS
+# A switch row's end dummy stands one placement step from its end switch.
+passes check/dummies_base_switch dummies base_switch
+# The base switch with its right n dummy moved 0.46 um right, two steps from r1_5_switch
+fails check/dummies_switch_far dummies dummies_switch_far \
+    {"row at y 1.360 um: the right dummy r1_7_dummy (dummy_nfet) is 0.920 um away from r1_5_switch, *"} {"*y 4.760*"}
+
+# GAPS
+# The base switch with r1_5_switch moved 0.46 um right, a break between two switch leaves
+passes check/dummies_switch_gap dummies dummies_switch_gap
+# The base mirror with the diode r1_4_unit0 left out, an empty slot in the middle of the row
+fails check/dummies_empty_slot dummies dummies_empty_slot \
+    {"row at y 1.700 um: r1_3_unit1 and r1_5_unit1 do not abut (r1_3_unit1 ends at x 4.600 um, r1_5_unit1 starts at x 6.440 um)"} {"*dummy*"}
 
 puts done

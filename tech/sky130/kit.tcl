@@ -15,6 +15,7 @@ dict set kit magic borders [dict create mcon 0 via1 11 via2 8 via3 12]
 # The planes that each type lies on; a contact type joins the planes of its two layers.
 dict set kit planes [dict create \
     psubdiffcont {diff li} nsubdiffcont {diff li} psubdiff diff nsubdiff diff \
+    ndiffc {diff li} pdiffc {diff li} polycont {poly li} \
     locali li viali {li m1} metal1 m1 via1 {m1 m2} metal2 m2 via2 {m2 m3} metal3 m3 via3 {m3 m4} metal4 m4]
 
 # DEVICES

@@ -1,0 +1,15 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect 0 0 92 68
+<< locali >>
+rect 0 0 92 68
+<< viali >>
+rect 29 17 63 51
+<< metal1 >>
+rect 0 0 92 68
+<< properties >>
+string FIXED_BBOX 0 0 92 68
+<< end >>

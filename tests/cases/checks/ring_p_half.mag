@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect 0 0 46 68
+<< psubdiffcont >>
+rect 6 17 40 51
+<< locali >>
+rect 0 0 46 68
+<< properties >>
+string FIXED_BBOX 0 0 92 68
+<< end >>

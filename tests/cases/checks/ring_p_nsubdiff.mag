@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nsubdiff >>
+rect 0 0 92 68
+<< nsubdiffcont >>
+rect 29 17 63 51
+<< locali >>
+rect 0 0 92 68
+<< properties >>
+string FIXED_BBOX 0 0 92 68
+<< end >>

@@ -12,7 +12,7 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `dummy_nfet`, `dummy_pfet` | the unit with source, drain and gate tied to the body |
 | `switch_n`, `switch_p` | one finger whose contacts sit on the leaf edges, so that neighbours share diffusion; L stays 0.15 um |
 | `tap_p`, `tap_n` | body tap at each row end |
-| `ring_p`, `ring_n` and their corners | guard-ring tiles of one grid step |
+| `ring_p`, `ring_n` with their corners and ties | guard-ring tiles of one grid step, and tie tiles of one step by two that carry the mcon to a body track |
 
 ## Parameters
 
@@ -74,14 +74,16 @@ The stretch row on the mirror is the case of the column's tail at rest, and `doc
 
 ## Layout checks
 
-`make check` runs four checks of our own on every reference instance, and all nine pass.
+`make check` runs four checks of our own on every reference instance, and all nine pass. Each check reads the saved .mag files in plain Tcl as Magic reads them. Layer aliases come from the kit's Magic technology file, nothing after the end marker counts, and a use line's folder says which file a subcell is. The checks go through the whole hierarchy, so a block's check covers its primitives.
 
 | check | holds |
 |---|---|
-| `grid` | instance origins on the placement grid, wires centred on their tracks, leaf outlines of whole steps, every coordinate on the 5 nm grid |
-| `centroid` | the unit centroid of each matched device within 5 nm of the pattern's |
-| `dummies` | a dummy leaf at both ends of every device row |
-| `rings` | the `stenmag_ring` property, and for p or n a closed loop of ring tiles round every instance, tied to a port and to a tap |
+| `grid` | every instance origin and outline corner on the placement grid, every outline a whole number of steps, every coordinate on the 5 nm grid, and in every routed cell each wire centred on its track and each via on a crossing of its two layers' tracks |
+| `centroid` | units found by their gate area and by the nets their D and G ports reach, each device's gate-area centroid within 5 nm of the centroid of all matched gate area, and a matched list of two or more devices that the units form |
+| `dummies` | the leaf beside each end device of a row is a dummy of the row's device type that abuts it, and the units of a row abut each other |
+| `rings` | the `stenmag_ring` property, and for p or n a closed loop of the ring's own tap diffusion round every device, with only nfets inside a p ring and pfets inside an n ring, tied from the ring's contacts to the body net's port (`VSS` for p, `VDD` for n) and to a row-end tap |
+
+The ring's side columns hold tie tiles, two steps tall, where the body tracks cross the ring. Their mcon sits at the centre of the ring column, half a step off the li1 tracks, so it is drawn in the leaf and the routing keeps every via on a crossing.
 
 The primitives run plants three faults in a copy of the project and catches all three. A met1 gap in `tap_p` fails DRC. A ring with one tile left out, and a ring procedure that returns at once, each fail the rings check.
 

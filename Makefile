@@ -7,13 +7,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 
 # Reference instances as cell:primitive, with their sources in primitives/PRIMITIVE/
 REFERENCES = diffpair:diffpair diffpair_w1:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
-	switch:switch dummy:dummy decap:decap
+	switch:switch rowdrive:switch dummy:dummy decap:decap
 CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
 primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))
 LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl $(wildcard tech/sky130/leaf/*.mag) scripts/build_primitive.tcl
 VIEWS = $(foreach cell,$(CELLS),build/views/$(cell))
 
-.PHONY: all views unit check signoff test clean
+.PHONY: all views unit check signoff density test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -45,6 +45,10 @@ check: views
 signoff: views
 	@TIMEFORMAT='step signoff primitives: %0R s'; time signoff run signoff/primitives.toml
 	@TIMEFORMAT='step signoff column16: %0R s'; time signoff run signoff/column16.toml -v
+
+# Our areas against Magic's device generator and the kit's standard cells, for doc/primitives.md
+density: views
+	@set -o pipefail; STENMAG_REFERENCES="$(REFERENCES)" $(MAGIC) scripts/density.tcl 2>&1 | grep -E '^(\||density: )'
 
 test: unit check signoff
 

@@ -1,8 +1,15 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc judge {top} {
-    set matched_kinds {diffpair mirror cascode crosspair}
-    set plain_kinds {switch dummy decap}
+    set matched_kinds {}
+    set plain_kinds {}
+    dict for {kind facts} $stenmag::primitives {
+        if {[dict get $facts matched]} {
+            lappend matched_kinds $kind
+        } else {
+            lappend plain_kinds $kind
+        }
+    }
     set properties [dict get $top properties]
     if {![dict exists $properties stenmag_primitive]} {
         return [list "no stenmag_primitive property"]

@@ -5,6 +5,7 @@ namespace eval checks {
     variable files [dict create]
 }
 source [file join $checks::root lib stenmag grid.tcl]
+source [file join $checks::root lib stenmag table.tcl]
 source [file join $checks::root lib stenmag leaf.tcl]
 
 # RUNNING

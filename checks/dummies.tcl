@@ -1,10 +1,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # LEAF KINDS
-# A leaf with gate area is a dummy when its only port is B, else a device, and its device type comes from
-# its gate layer. A leaf without gate area is a tap when it has a B port. Ring segments, corners and ties
-# carry no port and are passed over.
-proc leaf_kind {cell} {
+# A leaf with gate area is a dummy when its only port is B, or when its gate reaches only the nets of the
+# taps' B ports, as the off end fingers of a switch row do; else it is a device. Its device type comes
+# from its gate layer. A leaf without gate area is a tap when it has a B port. Ring segments, corners and
+# ties carry no port and are passed over.
+proc leaf_kind {cell instance nets body} {
     set types [lsort -unique [lmap shape [checks::flat $cell [dict keys [stenmag::kit gates]]] {lindex $shape 0}]]
     set ports [lsort -unique [lmap label [dict get $cell labels] {lindex $label end}]]
     if {$types eq {}} {
@@ -12,6 +13,10 @@ proc leaf_kind {cell} {
     }
     set type [join [lmap type $types {stenmag::kit gates $type}] +]
     if {$ports eq {B}} {
+        return [list dummy $type]
+    }
+    set gate [expr {[dict exists $nets pins $instance,G] ? [dict get $nets pins $instance,G] : {}}]
+    if {$gate ne {} && [lmap id $gate {expr {$id in $body ? [continue] : $id}}] eq {}} {
         return [list dummy $type]
     }
     # A switch row may break its diffusion between segments and a unit row may not, so the two are told
@@ -24,10 +29,18 @@ proc leaf_kind {cell} {
 
 # Rows are keyed by the lower y of each leaf's placed FIXED_BBOX, which is its origin y when unrotated.
 proc judge {top} {
+    set nets [checks::nets $top]
+    set body {}
+    dict for {instance use} [dict get $top uses] {
+        set cell [checks::subcell $top $instance]
+        if {[dict exists $nets pins $instance,B] && [checks::flat $cell [dict keys [stenmag::kit gates]]] eq {}} {
+            lappend body {*}[dict get $nets pins $instance,B]
+        }
+    }
     set rows [dict create]
     dict for {instance use} [dict get $top uses] {
         set leaf [dict get $use cell]
-        lassign [leaf_kind [checks::subcell $top $instance]] kind type
+        lassign [leaf_kind [checks::subcell $top $instance] $instance $nets $body] kind type
         if {$kind eq {}} {
             continue
         }
@@ -38,9 +51,6 @@ proc judge {top} {
         return [list "holds no leaf instances"]
     }
 
-    # A switch leaf's diffusion reaches past its outline, so the switch primitive leaves one placement
-    # step between its end switches and their dummies.
-    set step [checks::length $top [stenmag::rule grid x]]
     set problems {}
     foreach y [lsort -real [dict keys $rows]] {
         set row [lsort -command by_x [dict get $rows $y]]
@@ -60,7 +70,6 @@ proc judge {top} {
         foreach end {left right} index [list [lindex $devices 0] [lindex $devices end]] side {-1 1} {
             set device [lindex $row $index]
             set neighbour [lindex $row [expr {$index + $side}]]
-            set allowed [expr {[dict get $device kind] eq "switch" ? $step : 0}]
             if {$neighbour eq {} || [dict get $neighbour kind] ne "dummy"} {
                 lappend problems "$at: the $end end is [dict get $device instance] ([dict get $device leaf])\
                     at x [checks::um $top [dict get $device x1]] um, not a dummy"
@@ -69,8 +78,8 @@ proc judge {top} {
             set dummy "the $end dummy [dict get $neighbour instance] ([dict get $neighbour leaf])"
             set gap [expr {$side < 0 ? [dict get $device x1] - [dict get $neighbour x2] \
                                      : [dict get $neighbour x1] - [dict get $device x2]}]
-            if {$gap < 0 || $gap > $allowed} {
-                set limit [expr {$allowed ? "more than the [checks::um $top $allowed] um step a switch row leaves" : "not abutting it"}]
+            if {$gap != 0} {
+                set limit "not abutting it"
                 lappend problems "$at: $dummy is [checks::um $top [expr {abs($gap)}]] um\
                     [expr {$gap < 0 ? "into" : "away from"}] [dict get $device instance], $limit"
             }

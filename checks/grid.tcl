@@ -186,7 +186,7 @@ proc crossings {cell} {
         }
         lassign [dict get $pitch x] across_x step_x
         lassign [dict get $pitch y] across_y step_y
-        foreach rect [dict get $layers $type] {
+        foreach rect [regions [dict get $layers $type]] {
             lassign $rect x1 y1 x2 y2
             set x [expr {($x1 + $x2) / 2.0}]
             set y [expr {($y1 + $y2) / 2.0}]
@@ -197,6 +197,22 @@ proc crossings {cell} {
         }
     }
     return $problems
+}
+
+# Magic splits a via that another contact stacks on into several rects, so touching rects count as one
+# via, judged by its bounding box.
+proc regions {rects} {
+    set pieces [checks::components [lmap rect $rects {list cut {*}$rect}]]
+    set boxes [dict create]
+    foreach rect $rects piece $pieces {
+        lassign $rect x1 y1 x2 y2
+        if {[dict exists $boxes $piece]} {
+            lassign [dict get $boxes $piece] a b c d
+            set rect [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+        dict set boxes $piece $rect
+    }
+    return [dict values $boxes]
 }
 
 # Half the wire width, and half of each via on the layer with its enclosure across the wire, in um

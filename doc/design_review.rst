@@ -26,8 +26,8 @@ Plan review
      - A switch primitive for every device gave about 3500 um2 for the column against 2000 um2.
      - high
      - The ``switch`` primitive shares diffusion within one row, with dummies and taps at the row ends only. A ``cim_row`` fits under its two MiM units at a 4.48 um pitch.
-     - ``cim_row.area_um2`` at its first sign-off, then the locked ``area`` row. The ``switch`` reference instance shares diffusion along each row.
-     - switch yes, cim_row not yet
+     - ``cim_row.area_um2`` at its first sign-off, then the locked ``area`` row. The ``switch`` reference shares diffusion along each row at one finger a contacted-poly pitch, and ``rowdrive``, the row's two drivers, takes 44.7 um2 against the 48 um2 that the row's budget leaves it, held by its area goal.
+     - switch and rowdrive yes, cim_row not yet
    * - 3
      - The reference gate pair had no complement of ``TH``, so half of it floated, and LVS passed it.
      - high
@@ -77,10 +77,32 @@ Plan review
      - The ``gain_error`` row at ff_cold and ff_hot, and the INL reference compared with ``mac`` at one point.
      - not yet
 
+Plan review, round 2
+--------------------
+
+The plan's second round of review found three faults in the changed plan. We enter each with the part that it concerns, and findings 11 and 13 come with the row and the cap array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 12
+     - A body-tied one-finger dummy at the end of a shared-diffusion row shorts the row's end net to the body. In the row driver the end nets are buffer outputs.
+     - high
+     - A switch row's end dummy is an off finger listed in the subcircuit, gate and outer diffusion on the body and inner diffusion on the end net. The band also refuses two nets on one column.
+     - ``rowdrive``, whose rows start and end on ``INB``, passes LVS in the primitives run. The ``switch_dummy_body`` fault ties the end fingers to the body and lets the band keep the first net on a column, and LVS fails on ``rowdrive``.
+     - yes
+
 Second review
 -------------
 
-The three cases below concern the column, which is not built yet. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml`` that stays pending until its bench exists. Case 12 was simulated on the extracted mirror primitive. Cases 11 and 13 need the column and the comparator and were not simulated.
+The three cases below, S1 to S3, come from a second reading of the plan and concern the column, which is not built yet. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml`` that stays pending until its bench exists. Case S2 was simulated on the extracted mirror primitive. Cases S1 and S3 need the column and the comparator and were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -91,17 +113,17 @@ The three cases below concern the column, which is not built yet. Each rule stan
      - Rule
      - Row
      - Exists
-   * - 11
+   * - S1
      - No bench evaluates a weight of 0 under a high input, so a ``TOP`` unit whose ``VSS`` side never turns on passes every row.
      - ``mac`` repeats k = 4m - 1 and 4m + 1 with every ``IN`` high and the weights setting k, and compares ``V(TOP)`` with the input-driven sweep.
      - ``weight_decisions``, ``weight_transfer``
      - not yet
-   * - 12
+   * - S2
      - With ``EVAL`` low the tail mirror's gate floats down, so the first evaluation after an idle spell starts slower than any timed one.
      - The tail starts every evaluation from the same state. The ``mirror_idle`` bench at ss_cold shows the case, a 0.55 V gate drop after 1 ms and 13.8 ns to regain 90 % of the current against 4.4 ns after 5.5 ns. From a gate pulled to ``VSS`` it takes 18.3 ns, so the suggested pull-down alone is too slow. The reference branch runs whenever ``PD`` is low, so the gate holds its bias. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
      - ``idle_decision_time``
      - not yet
-   * - 13
+   * - S3
      - Offset is measured only at the m = 2 common mode, although m = 3 is supported and leaves the input pair less gain.
      - ``offset`` bisects at the m = 2 and the m = 3 common modes for every sample, and the worse mean plus 3 sigma is held to the limit.
      - ``offset_m3``
@@ -118,7 +140,7 @@ Found in design
      - Case
      - Action
      - Row
-   * - 14
-     - The plan's Pelgrom estimate puts a pair of 2 um2 per side below 20 mV at 3 sigma. In the primitives sign-off run, on 100 samples at tt, the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um, reaches 23.4 mV.
-     - ``diffpair_w1`` draws the same area in 1.0 um fingers and stays within 17.6 mV. The comparator's input pair takes fingers of at least 1.0 um.
+   * - D1
+     - The plan's Pelgrom estimate puts a pair of 2 um2 per side below 20 mV at 3 sigma. In the primitives sign-off run, on 100 samples at tt, the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um, reaches 23.4 mV, and 21.5 mV on the dense rows.
+     - ``diffpair_w1`` draws the same area in 1.0 um fingers and stays within 17.6 mV, and 14.2 mV on the dense rows. The comparator's input pair takes fingers of at least 1.0 um.
      - ``diffpair_random_offset``, pending, and ``diffpair_w1_random_offset``, met

@@ -36,6 +36,10 @@ fails check/grid_via_step grid grid_via_step {"via1 at 6.905 1.700 um is not on 
 # Vias: the via1 cut and its met2 pads 0.23 um right of the crossing
 fails check/grid_via_off grid grid_via_off {"via1 at 7.130 1.700 um is not on a crossing *"}
 passes check/grid_base_diffpair grid base_diffpair
+# Vias: the via1 of grid_clean in five rects, as Magic writes a via that an mcon stacks on
+passes check/grid_via_split grid grid_via_split
+# Vias: the same five rects one 5 nm step right
+fails check/grid_via_split_off grid grid_via_split_off {"via1 at 3.225 1.700 um is not on a crossing *"}
 # Wires: one met1 rect on its track, the clean cell of the cases below
 passes check/grid_wire_clean grid grid_wire_clean
 # Wires: the bottom edge 0.07 um below a track and the top edge 0.13 um above the next

@@ -23,15 +23,16 @@ fails check/dummies_wrong_type dummies dummies_wrong_type \
     {"row at y 2.040 um: the right dummy r1_7_dummy (dummy_nfet) is nfet_01v8, the row's devices are pfet_01v8"} {"*left*"}
 
 # SWITCH ROWS
-# A switch row's end dummy stands one placement step from its end switch.
+# A switch row ends in off fingers, gate and outer diffusion on the body, abutting its end switches.
 passes check/dummies_base_switch dummies base_switch
-# The base switch with its right n dummy moved 0.46 um right, two steps from r1_5_switch
+# The base switch with its right n dummy r1_6_dummy moved 0.46 um right, a step from r1_5_switch
 fails check/dummies_switch_far dummies dummies_switch_far \
-    {"row at y 1.360 um: the right dummy r1_7_dummy (dummy_nfet) is 0.920 um away from r1_5_switch, *"} {"*y 4.760*"}
-
-# GAPS
-# The base switch with r1_5_switch moved 0.46 um right, a break between two switch leaves
-passes check/dummies_switch_gap dummies dummies_switch_gap
+    {"row at y 0.000 um: the right dummy r1_6_dummy (switch_n) is 0.460 um away from r1_5_switch, not abutting it"} {"*y 2.720*"}
+# The base switch with its right n dummy r1_6_dummy drawn by switch_p
+fails check/dummies_switch_wrong_type dummies dummies_switch_wrong_type \
+    {"row at y 0.000 um: the right dummy r1_6_dummy (switch_p) is pfet_01v8, the row's devices are nfet_01v8"}
+# A switch row whose diffusion breaks between r1_4_switch and r1_6_switch, which share no net
+passes check/dummies_switch_gap dummies base_break
 # The base mirror with the diode r1_4_unit0 left out, an empty slot in the middle of the row
 fails check/dummies_empty_slot dummies dummies_empty_slot \
     {"row at y 1.700 um: r1_3_unit1 and r1_5_unit1 do not abut (r1_3_unit1 ends at x 4.600 um, r1_5_unit1 starts at x 6.440 um)"} {"*dummy*"}

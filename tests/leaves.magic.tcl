@@ -51,14 +51,43 @@ proc drc_errors {} {
     return $errors
 }
 
-# Test cells are built in memory from leaf, x, y triples and never saved.
+# Test cells are built in memory from leaf, x, y triples and never saved. A leaf named LEAF/flip is
+# flipped about its centre line, as a switch row places every other finger.
 proc arrangement {name placements} {
     load $name -silent
     foreach {leaf x y} $placements {
         box values ${x}i ${y}i ${x}i ${y}i
-        getcell $leaf child 0 0
+        getcell [lindex [split $leaf /] 0] child 0 0
+        if {[string match */flip $leaf]} {
+            upsidedown
+        }
+        select clear
     }
     return $name
+}
+
+# Devices and their source and drain nets in the extracted arrangement
+proc extracted {name} {
+    set folder [file join $::root build tests extract]
+    file mkdir $folder
+    load $name
+    extract path $folder
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice -p $folder -o [file join $folder $name.spice]
+    set fd [open [file join $folder $name.spice]]
+    set text [read $fd]
+    close $fd
+    set devices 0
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ (\S+) \S+ (\S+) \S+ sky130_fd_pr__} $line -> drain source]} {
+            incr devices
+            lappend nets $drain $source
+        }
+    }
+    return [list $devices [llength [lsort -unique $nets]]]
 }
 
 proc ring_tiles {kind columns rows} {
@@ -80,20 +109,22 @@ proc ring_tiles {kind columns rows} {
 
 # LEAVES
 # A device leaf alone breaks the latch-up and nwell tap rules, so it is checked beside its tap.
-# The switch leaves keep one grid step from the tap, because their diffusion reaches past the bbox.
+# The switch leaves keep one grid step from their one-step tap, because their diffusion reaches past the bbox.
 set checks {
     unit_nfet     {with_tap_p {tap_p 0 0 unit_nfet 184 0}}
     dummy_nfet    {with_tap_p {tap_p 0 0 dummy_nfet 184 0}}
     tap_p         {}
     ring_p        {}
     ring_p_corner {}
-    switch_n      {with_tap_p {tap_p 0 0 switch_n 276 0}}
+    switch_n      {with_tap_p {tap_p_step 0 0 switch_n 184 0}}
+    tap_p_step    {}
     unit_pfet     {with_tap_n {tap_n 0 0 unit_pfet 184 0}}
     dummy_pfet    {with_tap_n {tap_n 0 0 dummy_pfet 184 0}}
     tap_n         {}
     ring_n        {}
     ring_n_corner {}
-    switch_p      {with_tap_n {tap_n 0 0 switch_p 276 0}}
+    switch_p      {with_tap_n {tap_n_step 0 0 switch_p 184 0}}
+    tap_n_step    {}
 }
 dict for {name check} $checks {
     if {![file exists [file join $leaves $name.mag]]} {
@@ -115,16 +146,20 @@ dict for {name check} $checks {
 }
 
 # ARRANGEMENTS
-# Switch rows share diffusion at the abutting contacts. A row end keeps one free step after the dummy.
-set rows {
-    switch_n_row {tap_p 0 0 switch_n 276 0 switch_n 460 0 switch_n 644 0}
-    switch_p_row {tap_n 0 0 switch_p 276 0 switch_p 460 0 switch_p 644 0}
-    switch_n_row_end {tap_p 0 0 dummy_nfet 184 0 switch_n 644 0 switch_n 828 0}
-    switch_p_row_end {tap_n 0 0 dummy_pfet 184 0 switch_p 644 0 switch_p 828 0}
+# A switch row is a one-step tap, a free step, and fingers one pitch apart, every other one flipped so
+# that the gate contacts fall above and below the diffusion in turn.
+proc switch_row {tap leaf count} {
+    set placements [list $tap 0 0]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend placements [expr {$i % 2 ? "$leaf/flip" : $leaf}] [expr {184 + 92 * $i}] 0
+    }
+    return $placements
 }
-dict for {name placements} $rows {
-    arrangement leaves_$name $placements
+foreach {name tap leaf} {switch_n_row tap_p_step switch_n switch_p_row tap_n_step switch_p} {
+    arrangement leaves_$name [switch_row $tap $leaf 6]
     gives leaves/${name}_drc {} {drc_errors}
+    # Six fingers that share their diffusion have seven source and drain nodes.
+    gives leaves/${name}_shared {6 7} {extracted leaves_$name}
 }
 
 arrangement leaves_ring_n_around_unit_pfet [concat [ring_tiles n 6 6] unit_pfet $step_x $step_y]

@@ -60,18 +60,4 @@ gives chain/fingers_of_one_device {{{B G A X1} {A G B X2} {B G A X3}}} {
 }
 gives chain/empty {} {stenmag::switch_chain {}}
 
-# TRACKS
-gives tracks/apart {A B} {stenmag::band_tracks {A B} {{92 below A} {276 below B}} below}
-gives tracks/neighbours_spaced {A {} B} {stenmag::band_tracks {A B} {{92 below A} {184 below B}} below}
-gives tracks/neighbours_spaced_swapped {B {} A} {stenmag::band_tracks {B A} {{92 below A} {184 below B}} below}
-gives tracks/other_side_ignored {A B} {stenmag::band_tracks {A B} {{92 above A} {184 below B}} below}
-
-# STRAP COLUMNS
-gives straps/mirrored {DA 368 DB 552} {stenmag::strap_columns 1 9 {DA 0 DB 1} {} {{DA DB}} {DA DB}}
-gives straps/mirrored_swapped {DB 368 DA 552} {stenmag::strap_columns 1 9 {DA 0 DB 1} {} {{DB DA}} {DA DB}}
-gives straps/nearest_centre {S 460} {stenmag::strap_columns 1 9 {S 0} {} {} {S}}
-gives straps/avoids_mcon_next_to_track {S 368} {stenmag::strap_columns 4 6 {S 2} {{460 1}} {} {S}}
-gives straps/busy_column_when_no_free_one {S 460} {stenmag::strap_columns 4 6 {S 2} {{460 5} {368 1} {552 3}} {} {S}}
-gives straps/no_diagonal_vias {A 460 B 644} {stenmag::strap_columns 4 7 {A 2 B 3} {} {} {A B}}
-refuses straps/none_left "stenmag: no met2 column left for S" {stenmag::strap_columns 1 1 {S 2} {{92 1}} {} {S}}
 puts done

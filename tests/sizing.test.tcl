@@ -14,7 +14,15 @@ gives sizing/l_half_bbox {0 0 552 272} {dict get [stenmag::size_plan unit_nfet 0
 # W 2.0: W grows by 1.58 um and the gate contact by 0.12 um more, to the next met1 track
 gives sizing/w_two_bbox {0 0 368 612} {dict get [stenmag::size_plan unit_nfet 2.0 0.15 who] bbox}
 
+# Switch leaf: W 0.84 grows the diffusion by 0.42 um and each gate-contact side by 0.13 um, to 7 steps
+gives sizing/switch_wp_bbox {0 0 92 476} {dict get [stenmag::size_plan switch_p 0.84 0.15 who] bbox}
+gives sizing/switch_wp_steps {{y 246 26} {y 170 84} {y 94 26}} {dict get [stenmag::size_plan switch_p 0.84 0.15 who] steps}
+gives sizing/switch_wp_on_track {} {stenmag::off_track [dict get [stenmag::size_plan switch_p 0.84 0.15 who] ports]}
+
 # REFUSED
+refuses sizing/switch_w_odd "switch s: w 0.425 um would put the diffusion of leaf switch_n 0.005 um off its centre line;*" {
+    stenmag::size_plan switch_n 0.425 0.15 "switch s"
+}
 refuses sizing/w_below_base "diffpair d: w 0.4 um is below the leaf unit_nfet base of 0.42 um" {stenmag::size_plan unit_nfet 0.4 0.5 "diffpair d"}
 refuses sizing/l_below_base "diffpair d: l 0.145 um is below the leaf unit_nfet base of 0.15 um" {stenmag::size_plan unit_nfet 1.0 0.145 "diffpair d"}
 refuses sizing/off_grid "diffpair d: w 0.501 um is not on the 5 nm grid" {stenmag::size_plan unit_nfet 0.501 0.5 "diffpair d"}

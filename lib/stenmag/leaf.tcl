@@ -217,7 +217,13 @@ proc stenmag::size_plan {name w l who} {
     set rest [expr {$x_pitch - $px - $dl}]
     set rest_source [expr {($rest + 1) / 2}]
     set rest_drain [expr {$rest / 2}]
+    # A leaf with two contact marks keeps its diffusion on its centre line, so each mark takes half the rise.
+    set marks [dict get $properties stenmag_contact]
     set rise [expr {[ceil_to $dw $py] - $dw}]
+    if {$rise % [llength $marks]} {
+        error "$who: w $w um would put the diffusion of leaf $name [um 1] um off its centre line;\
+            it takes w in steps of [um [llength $marks]] um"
+    }
 
     set steps {}
     foreach {key amount} [list stenmag_gate $dl stenmag_source $rest_source stenmag_drain $rest_drain] {
@@ -228,7 +234,9 @@ proc stenmag::size_plan {name w l who} {
         }
     }
     lappend steps [list y [dict get $properties stenmag_width] $dw]
-    lappend steps [list y [dict get $properties stenmag_contact] $rise]
+    foreach line $marks {
+        lappend steps [list y $line [expr {$rise / [llength $marks]}]]
+    }
     # Apply from the far side in, so that every line is still where the leaf has it.
     set steps [lsort -index 0 [lsort -decreasing -integer -index 1 $steps]]
 
@@ -249,7 +257,8 @@ proc stenmag::size_plan {name w l who} {
             dict lappend ports $port [moved $place $steps]
         }
     }
-    return [dict create leaf $name name [size_name $name $w $l] w $w l $l steps $steps \
+    set inset [expr {[dict exists $properties stenmag_inset] ? [dict get $properties stenmag_inset] : 0}]
+    return [dict create leaf $name name [size_name $name $w $l] w $w l $l steps $steps inset $inset \
                 bbox [list $bx1 $by1 [expr {$bx2 + $grow_x}] [expr {$by2 + $grow_y}]] ports $ports]
 }
 

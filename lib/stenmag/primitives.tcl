@@ -1,20 +1,17 @@
 # BY NAME
-# The switch primitive's proc is switch_row: a proc named switch would hide Tcl's switch inside the namespace.
-
 proc stenmag::primitive {name cellname params subckt} {
-    set procs [dict create diffpair diffpair mirror mirror cascode cascode crosspair crosspair \
-                   decap decap dummy dummy switch switch_row]
-    if {![dict exists $procs $name]} {
+    variable primitives
+    if {![dict exists $primitives $name]} {
         error "$name $cellname: no such primitive"
     }
-    return [[dict get $procs $name] $cellname $params $subckt]
+    return [[primitive_fact $name proc] $cellname $params $subckt]
 }
 
 # UNIT PRIMITIVES
 # Each device is a dict of drain, gate, source and body nets, numbered as the pattern numbers them.
 
 proc stenmag::unit_bands {params rows devices who} {
-    set kinds [body_leaves [dict get $params device]]
+    set kinds [leaves_of [dict get $params device]]
     set w [dict get $params w]
     set l [dict get $params l]
     set unit [leaf_sized [dict get $kinds unit] $w $l $who]
@@ -36,7 +33,6 @@ proc stenmag::unit_bands {params rows devices who} {
         lappend gates [dict get $device gate]
         lappend sources [dict get $device source]
     }
-    set below [unique [concat [lreverse $drains] [list $body] $sources]]
 
     set bands {}
     foreach row [lreverse $rows] {
@@ -49,8 +45,7 @@ proc stenmag::unit_bands {params rows devices who} {
             }
         }
         lappend items {*}$ends [leaf_item tap $tap [dict create B $body]]
-        lappend bands [dict create device [dict get $params device] body $body items $items \
-                           below $below above [unique $gates]]
+        lappend bands [dict create device [dict get $params device] body $body items $items]
     }
     return $bands
 }
@@ -175,7 +170,7 @@ proc stenmag::decap {cellname params subckt} {
     if {[dict get $device gate] eq [dict get $device body]} {
         error "$who: the gate is on the body net; the capacitor would be shorted"
     }
-    set use [dict get [body_leaves [dict get $params device]] use]
+    set use [dict get [leaves_of [dict get $params device]] use]
     set other [expr {$use eq "ground" ? "power" : "ground"}]
     set roles [dict create [dict get $device gate] [list inout $other] [dict get $device body] [list inout $use]]
     return [build_unit decap $cellname $params $devices $ports {} $roles]
@@ -194,7 +189,7 @@ proc stenmag::dummy {cellname params subckt} {
         }
     }
     check_fingers $devices $params $who
-    set kinds [body_leaves [dict get $params device]]
+    set kinds [leaves_of [dict get $params device]]
     set body [dict get $device body]
     set leaf [leaf_sized [dict get $kinds dummy] [dict get $params w] [dict get $params l] $who]
     set tap [tap_plan [dict get $kinds tap]]
@@ -203,7 +198,7 @@ proc stenmag::dummy {cellname params subckt} {
         lappend items [leaf_item dummy $leaf [dict create B $body]]
     }
     lappend items [leaf_item tap $tap [dict create B $body]]
-    set bands [list [dict create device [dict get $params device] body $body items $items below [list $body] above {}]]
+    set bands [list [dict create device [dict get $params device] body $body items $items]]
     return [draw_bands dummy $cellname $params $bands $ports {} {} [dict create stenmag_matched {}]]
 }
 
@@ -249,41 +244,59 @@ proc stenmag::switch_chain {fingers} {
     return $segments
 }
 
-proc stenmag::switch_band {device w l dummies fingers who} {
-    set kinds [body_leaves $device]
+# A switch row is a one-step tap, a free step, then its segments of one-pitch fingers, flipped in turn so that
+# the gate contacts fall alternately above and below the diffusion. The first and last dummies fingers
+# of the row are off devices of the subcircuit, gate and outer diffusion on the body, so that a row
+# ending on a signal net never joins it to the body.
+proc stenmag::switch_band {device w l dummies fingers who {invert 0}} {
+    set kinds [leaves_of $device]
     set body [lsort -unique [lmap finger $fingers {lindex $finger 4}]]
     if {[llength $body] != 1} {
         error "$who: the $device fingers have different bodies ([join $body {, }])"
     }
+    if {[llength $fingers] < 2 * $dummies + 1} {
+        error "$who: the $device row has [llength $fingers] fingers, too few for $dummies dummy fingers at each end and a device"
+    }
+    set ends [concat [lrange $fingers 0 [expr {$dummies - 1}]] [lrange $fingers end-[expr {$dummies - 1}] end]]
+    foreach finger $ends {
+        lassign $finger name - gate
+        if {$gate ne $body} {
+            error "$who: the $device row must begin and end with $dummies off dummy finger[expr {$dummies > 1 ? {s} : {}}]\
+                with the gate on $body, and $name has its gate on $gate"
+        }
+    }
     set leaf [leaf_sized [dict get $kinds switch] $w $l $who]
-    set dummy [leaf_sized [dict get $kinds dummy] $w $l $who]
-    set tap [tap_plan [dict get $kinds tap]]
+    set tap [tap_plan [dict get $kinds switch_tap]]
     set px [pitch x]
 
-    set ends {}
-    for {set i 0} {$i < $dummies} {incr i} {
-        lappend ends [leaf_item dummy $dummy [dict create B $body]]
+    set segments [switch_chain [lmap finger $fingers {lrange $finger 0 3}]]
+    set outer [list [lindex $segments 0 0 0] [lindex $segments end end 2]]
+    if {[lsort -unique $outer] ne [list $body]} {
+        error "$who: the $device row ends on [join [lsort -unique $outer] { and }]; its dummy fingers must have\
+            their outer diffusion on $body"
     }
-    set items [list [leaf_item tap $tap [dict create B $body]] {*}$ends [space_item $px]]
-    set contacts {}
-    set gates {}
+    set names [lmap finger $ends {lindex $finger 0}]
+    set items [list [leaf_item tap $tap [dict create B $body]] [space_item $px]]
     set first 1
-    foreach segment [switch_chain [lmap finger $fingers {lrange $finger 0 3}]] {
-        # Two steps between segments keep the diffusions apart; one step clears the dummy.
+    foreach segment $segments {
+        # Two free steps keep the diffusions of neighbouring segments apart.
         if {!$first} {
             lappend items [space_item [expr {2 * $px}]]
         }
         set first 0
+        # The last finger of the row stands unflipped, so that the body contacts of the right dummy
+        # lie above the row, away from the tap's below it.
+        set flip [expr {($segment eq [lindex $segments end] ? ([llength $segment] - 1) % 2 : 0) ^ $invert}]
         foreach finger $segment {
-            lassign $finger left gate right
-            lappend items [leaf_item switch $leaf [dict create S $left D $right G $gate]]
-            lappend contacts $left $right
-            lappend gates $gate
+            lassign $finger left gate right name
+            set kind [expr {$name in $names ? "dummy" : "switch"}]
+            lappend items [leaf_item $kind $leaf [dict create S $left D $right G $gate] $kind $flip]
+            set flip [expr {!$flip}]
         }
     }
-    lappend items [space_item $px] {*}$ends [leaf_item tap $tap [dict create B $body]]
-    return [dict create device $device body $body items $items \
-                below [unique [concat $contacts [list $body]]] above [unique $gates]]
+    # The last finger's diffusion and contact reach past its column, so a free step closes the row.
+    lappend items [space_item $px]
+    return [dict create device $device body $body items $items]
 }
 
 proc stenmag::switch_row {cellname params subckt} {
@@ -296,7 +309,7 @@ proc stenmag::switch_row {cellname params subckt} {
     set fingers [dict create nfet_01v8 {} pfet_01v8 {}]
     foreach device [dict get $netlist devices] {
         set model [dict get $device model]
-        set type [string map {sky130_fd_pr__ {}} $model]
+        set type [string map [list [kit model_prefix] {}] $model]
         if {![dict exists $fingers $type]} {
             error "$who: [dict get $device name] is a $model; a switch row takes nfet_01v8 and pfet_01v8"
         }
@@ -309,16 +322,21 @@ proc stenmag::switch_row {cellname params subckt} {
         lassign [dict get $device nets] drain gate source body
         dict lappend fingers $type [list [dict get $device name] $drain $gate $source $body]
     }
-    set bands {}
-    set roles {}
+    # Each row may start its flips either way; every choice is laid out and the smallest cell is kept.
+    set choices {{}}
     foreach type {nfet_01v8 pfet_01v8} key {wn wp} {
         if {[dict get $fingers $type] eq {}} {
             continue
         }
-        set band [switch_band $type [dict get $params $key] [dict get $params l] [dict get $params dummies] \
-                      [dict get $fingers $type] $who]
-        lappend bands $band
+        set rows {}
+        foreach invert {0 1} {
+            lappend rows [switch_band $type [dict get $params $key] [dict get $params l] [dict get $params dummies] \
+                              [dict get $fingers $type] $who $invert]
+        }
+        set choices [concat {*}[lmap choice $choices {lmap row $rows {concat $choice [list $row]}}]]
     }
+    set bands [lindex $choices 0]
+    set roles {}
     if {$bands eq {}} {
         error "$who: the subcircuit has no devices"
     }
@@ -330,16 +348,28 @@ proc stenmag::switch_row {cellname params subckt} {
         set gate 0
         set contact 0
         foreach band $bands {
-            if {$port in [dict get $band above]} {
-                set gate 1
-            }
-            if {$port in [dict get $band below]} {
-                set contact 1
+            foreach item [dict get $band items] {
+                if {[dict get $item kind] eq "space"} {
+                    continue
+                }
+                dict for {role net} [dict get $item nets] {
+                    if {$net eq $port} {
+                        set gate [expr {$gate || $role eq "G"}]
+                        set contact [expr {$contact || $role ne "G"}]
+                    }
+                }
             }
         }
         # A contact net of a switch row conducts either way.
         dict set roles $port [list [expr {$gate && !$contact ? "input" : "inout"}] signal]
     }
-    return [draw_bands switch $cellname $params $bands [dict get $netlist ports] {} $roles \
-                [dict create stenmag_matched {}]]
+    set best {}
+    foreach choice $choices {
+        set plan [band_layout $who $choice [dict get $netlist ports] {} $roles none]
+        set area [expr {[dict get $plan width] * [dict get $plan height]}]
+        if {$best eq {} || $area < [lindex $best 0]} {
+            set best [list $area $plan]
+        }
+    }
+    return [draw_layout switch $cellname [lindex $best 1] [dict create stenmag_matched {}]]
 }

@@ -3,11 +3,6 @@
 
 namespace eval stenmag {
     variable vias {}
-    variable magic_type [dict create li1 locali met1 metal1 met2 metal2 met3 metal3 met4 metal4 \
-                             mcon viali via1 via1 via2 via2 via3 via3 nwell nwell]
-    # Magic writes cuts inset by this border from the via area it is given, so the area is drawn larger
-    # by the border on every side (sky130A.tech, cifoutput squares-grid).
-    variable magic_border [dict create mcon 0 via1 11 via2 8 via3 12]
 }
 
 proc stenmag::route_reset {} {
@@ -16,9 +11,8 @@ proc stenmag::route_reset {} {
 }
 
 proc stenmag::paint_box {layer x1 y1 x2 y2} {
-    variable magic_type
     box values ${x1}i ${y1}i ${x2}i ${y2}i
-    paint [dict get $magic_type $layer]
+    paint [kit magic layers $layer]
 }
 
 proc stenmag::half_width {layer} {
@@ -100,16 +94,16 @@ proc stenmag::via {kind x y} {
             paint_box $layer [expr {$x1 - $along}] [expr {$y1 - $around}] [expr {$x1 + $size + $along}] [expr {$y1 + $size + $around}]
         }
     }
-    set border [dict get $stenmag::magic_border $kind]
+    # Magic writes cuts inset by this border from the via area it is given, so the area is drawn larger.
+    set border [kit magic borders $kind]
     paint_box $kind [expr {$x1 - $border}] [expr {$y1 - $border}] [expr {$x1 + $size + $border}] [expr {$y1 + $size + $border}]
 }
 
 # A pin: a label on the wire's end at the cell edge, made a port
 proc stenmag::pin {layer name index x y direction use} {
-    variable magic_type
     set half [half_width $layer]
     box values [expr {$x - $half}]i [expr {$y - $half}]i [expr {$x + $half}]i [expr {$y + $half}]i
-    label $name c [dict get $magic_type $layer]
+    label $name c [kit magic layers $layer]
     port make $index
     port class $direction
     port use $use

@@ -24,3 +24,9 @@ dict set kit gates [dict create nmos nfet_01v8 pmos pfet_01v8]
 dict set kit taps [dict create p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}]
 dict set kit ring_device [dict create p nfet_01v8 n pfet_01v8]
 dict set kit ring_body [dict create p VSS n VDD]
+
+# LEAVES
+# The model name is the prefix and the device; each device type has its leaves and its body's port use.
+dict set kit model_prefix sky130_fd_pr__
+dict set kit leaves nfet_01v8 [dict create unit unit_nfet dummy dummy_nfet tap tap_p switch switch_n switch_tap tap_p_step use ground]
+dict set kit leaves pfet_01v8 [dict create unit unit_pfet dummy dummy_pfet tap tap_n switch switch_p switch_tap tap_n_step use power]

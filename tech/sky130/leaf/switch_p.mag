@@ -3,35 +3,36 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -92 0 276 272
+rect -65 86 157 254
 << pdiff >>
-rect -29 56 77 140
-rect 107 56 213 140
+rect -29 128 31 212
+rect 61 128 121 212
 << pmos >>
-rect 77 56 107 140
+rect 31 128 61 212
 << pdiffc >>
-rect -17 68 17 128
-rect 167 68 201 128
+rect -17 140 17 200
+rect 75 140 109 200
 << poly >>
-rect 77 30 107 56
-rect 77 140 107 177
-rect 59 177 125 187
-rect 59 187 75 221
-rect 109 187 125 221
-rect 59 221 125 231
+rect 31 102 61 128
+rect 31 212 61 280
+rect -33 280 61 290
+rect -33 290 -17 324
+rect 17 290 61 324
+rect -33 324 61 334
 << polycont >>
-rect 75 187 109 221
+rect -17 290 17 324
 << locali >>
-rect -17 52 17 144
-rect 167 52 201 144
-rect 59 187 125 221
+rect -17 0 17 216
+rect 75 124 109 340
+rect -17 250 17 340
 << labels >>
-rlabel locali 0 68 0 68 0 S
-rlabel locali 184 68 184 68 0 D
-rlabel locali 92 204 92 204 0 G
+rlabel locali 0 0 0 0 0 S
+rlabel locali 92 340 92 340 0 D
+rlabel locali 0 340 0 340 0 G
 << properties >>
 string stenmag_base 0.42 0.15
-string stenmag_width 107
-string stenmag_contact 163
-string FIXED_BBOX 0 0 184 272
+string stenmag_width 170
+string stenmag_contact 94 246
+string stenmag_inset 1
+string FIXED_BBOX 0 0 92 340
 << end >>

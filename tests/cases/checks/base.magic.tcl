@@ -56,10 +56,25 @@ set circuits {
         params {wn 0.42 wp 0.42 l 0.15 dummies 1 ring none}
         netlist {
             .subckt base_switch IN OUT EN ENB VDD VSS
+            XND1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
             XN1 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
             XN2 OUT EN X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+            XND2 OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+            XPD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
             XP1 X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
             XP2 OUT ENB X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+            XPD2 OUT VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+            .ends
+        }
+    }
+    base_break {
+        params {wn 0.42 wp 0.42 l 0.15 dummies 1 ring none}
+        netlist {
+            .subckt base_break IN OUT EN X Z VSS
+            XND1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+            XN1 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+            XN2 OUT EN Z VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+            XND2 OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
             .ends
         }
     }
@@ -69,12 +84,17 @@ set circuits {
 # Sized leaves at the base size are the base leaves, so the cases name the kit's leaves and no folder.
 set status 0
 if {[catch {
+    # STENMAG_BASE names the cells to write; all of them when it is unset.
+    set wanted [expr {[info exists env(STENMAG_BASE)] ? $env(STENMAG_BASE) : [dict keys $circuits]}]
     dict for {cellname circuit} $circuits {
+        if {$cellname ni $wanted} {
+            continue
+        }
         set subckt [file join $work $cellname.spice]
         set fd [open $subckt w]
         puts $fd [string trim [join [lmap line [split [dict get $circuit netlist] \n] {string trim $line}] \n]]
         close $fd
-        set primitive [lindex [split $cellname _] 1]
+        set primitive [dict get {base_diffpair diffpair base_crosspair crosspair base_mirror mirror base_switch switch base_break switch} $cellname]
         stenmag::primitive $primitive $cellname [dict get $circuit params] $subckt
         set fd [open [file join $root build mag $cellname.mag]]
         set text [read $fd]

@@ -9,7 +9,7 @@ stenmag is a Tcl package that runs inside Magic 8.3. It tiles hand-drawn sky130 
 | `make` | builds every primitive's layout and views into `build/` |
 | `make test` | runs every test in `tests/`, the layout checks and both sign-off runs |
 
-`make check` runs only the four layout checks of `checks/` on every built primitive.
+`make check` runs only the four layout checks of `checks/` on every built primitive, and `make density` prints the density table of `doc/primitives.md`.
 
 The test runner ends with a line `N passed, N failed, N listed misses`. A listed miss is a test case that still fails and stays in, named in `tests/misses` with the reason it fails. The runner prints it as a miss and does not fail on it, and it stays there until the check or the design catches the case.
 

@@ -1,6 +1,13 @@
 # Primitives
 
-stenmag builds each primitive from hand-drawn sky130 leaves on a placement grid of 0.46 um by 0.34 um. A primitive is a stack of bands. Each band is one row of leaves, with its source, drain and body tracks on met1 below the leaves and its gate tracks above them. Every net has one met2 strap that joins its tracks in all bands and ends in a pin at the top edge. Rows start and end with a tap, and every device row has dummy leaves next to the taps.
+stenmag builds each primitive from hand-drawn sky130 leaves on a placement grid of 0.46 um by 0.34 um. A primitive is a stack of bands. Each band is one row of leaves with met1 tracks below and above it. A port of a leaf below its centre line leaves downwards and one above it upwards, and each net gets a track segment on a side only where it has contacts there.
+
+- Segments that do not overlap share a track. The left-edge algorithm fills the tracks from the leaves outwards, keeps one column between segments on a track, and never puts vias on the same or neighbouring columns of two neighbouring tracks, since the rules dict allows no diagonal via.
+- A net that is a port, or that has segments in more than one place, gets one met2 strap that joins them and ends in a pin at the top edge. Strap columns are searched so that the cell comes out lowest, and matched pairs take columns mirrored about the centre.
+- Where a net has a contact above one band and below the next on the same column, li1 runs straight across between them.
+- The band layout is plain Tcl (`lib/stenmag/band.tcl`) and returns a plan that small Magic procedures paint. The kit's facts, such as layer names, via borders, the model prefix and the leaves of each device type, are in `tech/sky130/kit.tcl`, where the checks read them too.
+
+Matched rows start and end with a tap and a whole dummy unit. A switch row is a one-step tap, a free step and fingers one contacted-poly pitch apart.
 
 We call every primitive as `stenmag::NAME cellname params subckt`, or through `stenmag::primitive NAME cellname params subckt`. The switch primitive's own proc is `stenmag::switch_row`, since a proc named `switch` would hide Tcl's `switch` inside the package. The subcircuit names the nets and lists every finger as a device of its own, without `m` or `nf`. The params say how to draw it, and both must agree on every device.
 
@@ -10,8 +17,9 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 |---|---|
 | `unit_nfet`, `unit_pfet` | one finger pair, source on both sides of a shared drain, W 0.42 um and L 0.15 um at base, stretched to size |
 | `dummy_nfet`, `dummy_pfet` | the unit with source, drain and gate tied to the body |
-| `switch_n`, `switch_p` | one finger whose contacts sit on the leaf edges, so that neighbours share diffusion; L stays 0.15 um |
-| `tap_p`, `tap_n` | body tap at each row end |
+| `switch_n`, `switch_p` | one finger at one contacted-poly pitch (0.46 um), its contacts on the leaf edges so that neighbours share diffusion, its gate contact off the diffusion on the left column; placed flipped in turn, so that gate contacts fall above and below the diffusion; L stays 0.15 um |
+| `tap_p`, `tap_n` | body tap at each end of a matched row |
+| `tap_p_step`, `tap_n_step` | one-step body tap at the start of a switch row |
 | `ring_p`, `ring_n` with their corners and ties | guard-ring tiles of one grid step, and tie tiles of one step by two that carry the mcon to a body track |
 
 ## Parameters
@@ -24,7 +32,7 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `units` | 1 to 64, one count or one for each device | all but switch |
 | `fingers` | even, 2 to 8, per unit | diffpair, mirror, cascode, crosspair, decap |
 | `pattern` | `ABBA` (one row), `ABAB` (two rows, the second reversed), `cc` (ABBA over BAAB) | diffpair, mirror, cascode, crosspair |
-| `dummies` | 1 to 4 leaves at each row end | all but dummy |
+| `dummies` | 1 to 4 dummy units at each row end, or for a switch the off fingers that the subcircuit lists at each row end | all but dummy |
 | `ring` | `none`, `p` (nfet), `n` (pfet); switch takes `none` only | all |
 
 A wrong key, a missing key or a value outside its table is refused with one error that names the primitive and the cell, and nothing is written for that cell.
@@ -35,17 +43,20 @@ The sources are in `primitives/NAME/`, and `doc/diffpair.md` covers the two pair
 
 | cell | circuit | params | size |
 |---|---|---|---|
-| `diffpair` | input pair, `DA DB GA GB S VSS` | nfet, W 0.5 L 0.5, 4 units of 2 fingers, `cc`, ring p | 19.32 um x 8.84 um |
-| `diffpair_w1` | input pair, `DA DB GA GB S VSS` | nfet, W 1.0 L 0.5, 2 units of 2 fingers, `cc`, ring p | 13.80 um x 9.52 um |
-| `mirror` | 1:4 mirror, `REF OUT VSS` | nfet, W 0.5 L 1.0, units 1 and 4, `ABBA`, ring p | 28.52 um x 4.08 um |
-| `cascode` | stacked pair, `D G1 G2 S VSS` | nfet, W 0.5 L 0.5, 2 units each, `ABBA`, ring p | 19.32 um x 4.76 um |
-| `crosspair_n` | cross-coupled pair, `A B S VSS` | nfet, W 0.5 L 0.15, 2 units each, `ABBA`, ring p | 13.80 um x 4.76 um |
-| `crosspair_p` | cross-coupled pair, `A B S VDD` | pfet, W 1.0 L 0.15, 2 units each, `ABBA`, ring n | 13.80 um x 5.10 um |
-| `switch` | inverter into a transmission gate, `IN OUT EN ENB VDD VSS` | wn 0.42, wp 0.84, L 0.15, ring none | 8.28 um x 7.48 um |
+| `diffpair` | input pair, `DA DB GA GB S VSS` | nfet, W 0.5 L 0.5, 4 units of 2 fingers, `cc`, ring p | 19.32 um x 7.82 um |
+| `diffpair_w1` | input pair, `DA DB GA GB S VSS` | nfet, W 1.0 L 0.5, 2 units of 2 fingers, `cc`, ring p | 13.80 um x 7.82 um |
+| `mirror` | 1:4 mirror, `REF OUT VSS` | nfet, W 0.5 L 1.0, units 1 and 4, `ABBA`, ring p | 28.52 um x 3.74 um |
+| `cascode` | stacked pair, `D G1 G2 S VSS` | nfet, W 0.5 L 0.5, 2 units each, `ABBA`, ring p | 19.32 um x 4.42 um |
+| `crosspair_n` | cross-coupled pair, `A B S VSS` | nfet, W 0.5 L 0.15, 2 units each, `ABBA`, ring p | 13.80 um x 4.42 um |
+| `crosspair_p` | cross-coupled pair, `A B S VDD` | pfet, W 1.0 L 0.15, 2 units each, `ABBA`, ring n | 13.80 um x 4.76 um |
+| `switch` | inverter into a transmission gate, `IN OUT EN ENB VDD VSS` | wn 0.42, wp 0.84, L 0.15, 1 dummy finger, ring none | 3.22 um x 5.78 um |
+| `rowdrive` | the column row's two drivers, `IN EN W WB TH THB BP BPR VDD VSS` | wn 0.42, wp 0.84, L 0.15, 1 dummy finger, ring none | 5.06 um x 8.84 um |
 | `dummy` | four dummy leaves, `VSS` | nfet, W 0.5 L 0.5, ring none | 12.88 um x 2.38 um |
-| `decap` | MOS capacitor, `VDD VSS` | nfet, W 1.0 L 1.0, 4 units of 2 fingers, ring none | 23.92 um x 3.06 um |
+| `decap` | MOS capacitor, `VDD VSS` | nfet, W 1.0 L 1.0, 4 units of 2 fingers, ring none | 23.92 um x 2.72 um |
 
-In the switch, each row shares its diffusion from the inverter's output into the transmission gate, so that the n row reads VSS, IN, X, EN, OUT. Fingers keep the order of the subcircuit. A finger shares diffusion with the one before it when the two have a net in common, and otherwise the row leaves two free steps.
+A switch row keeps the subcircuit's order of fingers. A finger shares diffusion with the one before it when the two have a net in common, and otherwise the row leaves two free steps. The first and last fingers of each row are off devices listed in the subcircuit, gate and outer diffusion on the body, so that a row that ends on a signal net never joins it to the body (finding 12 of the design review). In the switch the n row reads VSS, IN, X, EN, OUT. The `rowdrive` rows both start and end on the buffer output `INB`, so that its end fingers are of the kind the finding is about. Each row's flips start either way, and the package lays out every choice and keeps the smallest cell.
+
+`rowdrive` is the density case for the column's row. For each of the `TOP` and `REF` units it holds an inverter buffer, an n and p pass pair from the buffer output to the bottom plate (`BP` or `BPR`) gated by the select and its complement (`W`, `WB` or `TH`, `THB`), and an n and p pair from `VSS` to the bottom plate gated the other way.
 
 ## Results
 
@@ -53,28 +64,63 @@ All figures come from `signoff run signoff/primitives.toml`, on layouts extracte
 
 | cell | check or row | result | bound |
 |---|---|---|---|
-| all nine | DRC (KLayout deck and Magic full rules), LVS with device sizes, LEF | pass | |
+| all ten | DRC (KLayout deck and Magic full rules), LVS with device sizes, LEF | pass | |
 | all but `dummy` | PEX | pass | |
 | `dummy` | PEX | fails, listed in `signoff/pending` | |
-| `diffpair` | systematic offset | -0.50 uV at ss_hot, the worst | within 1 mV |
-| `diffpair` | random offset, mean plus and minus 3 sigma of 100 samples at tt | -20.9 mV and 23.4 mV, listed in `signoff/pending` | within 20 mV |
-| `diffpair_w1` | systematic offset | -1.01 uV at ff_hot, the worst | within 1 mV |
-| `diffpair_w1` | random offset, as above | -17.6 mV and 15.0 mV | within 20 mV |
-| `mirror` | output to reference current at 10 uA | 3.955 (ss_cold) to 4.043 (ff_hot) | 3.8 to 4.2 |
-| `mirror` | time to regain 90 % of the output after 1 ms with a 4 uA reference off, ss_cold only | 13.8 ns, printed as a stretch row | 10 ns |
-| `decap` | capacitance at 1 MHz | 69.6 fF (ss_hot) to 71.3 fF (ff_cold) | at least 60 fF |
-| `switch` | path resistance pulling up, output at VDD/2 | 27.4 kOhm at ss_cold, the worst | at most 30 kOhm |
-| `switch` | path resistance pulling down | 17.0 kOhm at ss_hot, the worst | at most 30 kOhm |
+| all ten | area goal, the dense rows' area plus 5 % | pass | see the density table |
+| `diffpair` | systematic offset | -0.009 uV at ss_hot, the worst | within 1 mV |
+| `diffpair` | random offset, mean minus and plus 3 sigma of 100 samples at tt | -21.5 mV and 20.6 mV, listed in `signoff/pending` | within 20 mV |
+| `diffpair_w1` | systematic offset | -1.00 uV at ff_hot, the worst | within 1 mV |
+| `diffpair_w1` | random offset, as above | -14.2 mV and 13.4 mV | within 20 mV |
+| `mirror` | output to reference current at 10 uA | 3.956 at ss_cold, the lowest, to 4.043 | 3.8 to 4.2 |
+| `mirror` | time to regain 90 % of the output after 1 ms with a 4 uA reference off, ss_cold only | 12.8 ns, printed as a stretch row | 10 ns |
+| `decap` | capacitance at 1 MHz | 68.4 fF at ss_hot, the lowest, to 70.1 fF | at least 60 fF |
+| `switch` | path resistance pulling up, output at VDD/2 | 27.0 kOhm at ss_cold, the worst | at most 30 kOhm |
+| `switch` | path resistance pulling down | 16.5 kOhm at ss_hot, the worst | at most 30 kOhm |
 
 The dummy row has a single net, its body, which is also the substrate. Its wiring capacitance is therefore 0 fF, and the pex check of `signoff` fails it. `tests/extracted.test.tcl` reads the build's own extraction of the row in its place and finds four dummy leaves of two fingers with every terminal on `VSS`.
 
 The 30 kOhm bound on the switch path comes from the column. One row's unit capacitor of 19.8 fF must settle to 0.1 LSB of a 16-LSB swing, a factor of 160, within the 3 ns settling time, which needs a time constant of 0.59 ns.
 
-The stretch row on the mirror is the case of the column's tail at rest, and `doc/column16.md` draws the conclusions. The cascode and the cross-coupled pairs have no bench of their own yet. They are measured where the comparator uses them.
+The stretch row on the mirror is the case of the column's tail at rest, and `doc/column16.md` draws the conclusions. The cascode, the cross-coupled pairs and `rowdrive` have no bench of their own yet. They are measured where the comparator and the row use them.
+
+## Density
+
+`make density` builds, with Magic's own sky130 device generator, the devices of each reference subcircuit, one generated device for each set of fingers that share drain and gate, bare and, where ours has one, with a guard ring. End dummy fingers of a switch row are left out. For the switch rows it also sums the `sky130_fd_sc_hd` cells that do the same job. The kit has no transmission gate, so each n and p pass pair counts as `sky130_fd_sc_hd__einvn_0`, the smallest cell that drives its output only while enabled, and each buffer as `sky130_fd_sc_hd__inv_1`. Our area is the cell outline. The table comes from `make density` on the dense rows.
+
+| cell | ours (um2) | generator bare (um2) | generator with ring (um2) | standard cells (um2) | ours / generator | ours / standard cells |
+|---|---|---|---|---|---|---|
+| `diffpair` | 151.08 | 18.24 | 41.55 |  | 3.64 |  |
+| `diffpair_w1` | 107.92 | 12.97 | 29.95 |  | 3.60 |  |
+| `mirror` | 106.66 | 18.60 | 42.22 |  | 2.53 |  |
+| `cascode` | 85.39 | 9.52 | 25.12 |  | 3.40 |  |
+| `crosspair_n` | 61.00 | 6.10 | 18.67 |  | 3.27 |  |
+| `crosspair_p` | 65.69 | 10.28 | 22.90 |  | 2.87 |  |
+| `switch` | 18.61 | 5.91 |  | 8.76 | 3.15 | 2.12 |
+| `rowdrive` | 44.73 | 17.73 |  | 27.53 | 2.52 | 1.63 |
+| `dummy` | 30.65 | 9.12 |  |  | 3.36 |  |
+| `decap` | 65.06 | 19.95 |  |  | 3.26 |  |
+
+The dense rows shrank every reference cell or left it as it was. The sign-off areas, which count the layout's bounding box, went as follows.
+
+| cell | before (um2) | after (um2) |
+|---|---|---|
+| `diffpair` | 177.89 | 157.93 |
+| `diffpair_w1` | 137.27 | 113.38 |
+| `mirror` | 124.57 | 114.79 |
+| `cascode` | 98.05 | 91.39 |
+| `crosspair_n` | 70.39 | 65.61 |
+| `crosspair_p` | 79.41 | 74.59 |
+| `switch` | 61.93 | 18.68 |
+| `rowdrive` | | 44.73 |
+| `dummy` | 30.65 | 30.65 |
+| `decap` | 73.20 | 65.06 |
+
+The matched primitives stay at 2.5 to 3.6 times the ringed generator. Their units are finger pairs with a whole dummy unit and a tap at each row end, and every net keeps its own met2 strap.
 
 ## Layout checks
 
-`make check` runs four checks of our own on every reference instance, and all nine pass. Each check reads the saved .mag files in plain Tcl as Magic reads them. Layer aliases come from the kit's Magic technology file, nothing after the end marker counts, and a use line's folder says which file a subcell is. The checks go through the whole hierarchy, so a block's check covers its primitives.
+`make check` runs four checks of our own on every reference instance, and all ten pass. Each check reads the saved .mag files in plain Tcl as Magic reads them. Layer aliases come from the kit's Magic technology file, nothing after the end marker counts, and a use line's folder says which file a subcell is. The checks go through the whole hierarchy, so a block's check covers its primitives.
 
 | check | holds |
 |---|---|
@@ -85,7 +131,7 @@ The stretch row on the mirror is the case of the column's tail at rest, and `doc
 
 The ring's side columns hold tie tiles, two steps tall, where the body tracks cross the ring. Their mcon sits at the centre of the ring column, half a step off the li1 tracks, so it is drawn in the leaf and the routing keeps every via on a crossing.
 
-The primitives run plants three faults in a copy of the project and catches all three. A met1 gap in `tap_p` fails DRC. A ring with one tile left out, and a ring procedure that returns at once, each fail the rings check.
+The primitives run plants four faults in a copy of the project and catches all four. A met1 gap in `tap_p` fails DRC. A ring with one tile left out, and a ring procedure that returns at once, each fail the rings check. A switch row whose end dummy fingers are tied wholly to the body, with the band no longer refusing two nets on one column, shorts `INB` of `rowdrive` to `VSS` and fails LVS.
 
 ## Hand checks
 
@@ -93,6 +139,7 @@ We compared two figures with a hand calculation. The decap's gate oxide of 8 um2
 
 ## Limitations
 
-- A switch band takes one W for all its fingers. Contacts shared by abutting leaves of different W would carry cuts that do not line up.
+- A switch band takes one W for all its fingers. Contacts shared by abutting leaves of different W would carry cuts that do not line up. The switch leaf keeps its diffusion on its centre line, so it takes W in steps of 10 nm.
+- A switch row has one tap, at its start, so it may be at most 15 um long.
 - The switch takes no ring, since a ring round mixed n and p rows would tie only one of the bodies.
 - The unit leaf is one finger pair, so a unit holds an even number of fingers.

@@ -9,11 +9,16 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 REFERENCES = diffpair:diffpair diffpair_w1:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
 	switch:switch rowdrive:switch dummy:dummy decap:decap
 CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
+# Blocks as folder/cell under blocks/, each with its generator script and schematic
+BLOCKS = column16/strongarm
+BLOCK_CELLS = $(notdir $(BLOCKS))
+block_of = $(filter %/$(1),$(BLOCKS))
 primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))
-LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl $(wildcard tech/sky130/leaf/*.mag) scripts/build_primitive.tcl
-VIEWS = $(foreach cell,$(CELLS),build/views/$(cell))
+LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl tech/sky130/kit.tcl $(wildcard tech/sky130/leaf/*.mag) \
+	scripts/build_primitive.tcl scripts/build_block.tcl
+VIEWS = $(foreach cell,$(CELLS) $(BLOCK_CELLS),build/views/$(cell))
 
-.PHONY: all views unit check signoff density test clean
+.PHONY: all views unit check signoff density comparator-stats test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -32,6 +37,16 @@ build/views/%: primitives/$$(call primitive_of,$$*)/$$*.spice primitives/$$(call
 	@touch $@
 	@echo "built $*"
 
+# A block's Magic run builds its primitives from the block's schematic, places and routes them, and writes its views.
+$(foreach cell,$(BLOCK_CELLS),build/views/$(cell)): build/views/%: blocks/$$(call block_of,$$*).tcl blocks/$$(call block_of,$$*).spice $(LIBRARY)
+	@mkdir -p build/views build/log
+	@STENMAG_BLOCK=$(call block_of,$*) $(MAGIC) scripts/build_block.tcl > build/log/$*.log 2>&1 \
+		|| { tail -n 20 build/log/$*.log; echo "make: building $* failed, see build/log/$*.log"; exit 1; }
+	@for view in gds/$*.gds lef/$*.lef spice/$*.spice pins/$*.pins mag/$*.mag; do \
+		test -s build/$$view || { echo "make: $* wrote no build/$$view"; exit 1; }; done
+	@touch $@
+	@echo "built $*"
+
 # Each step prints its wall time, so the CI log shows where the hour goes.
 unit: views
 	@TIMEFORMAT='step unit tests: %0R s'; time bash tests/run
@@ -39,7 +54,7 @@ unit: views
 check: views
 	@TIMEFORMAT='step layout checks: %0R s'; time { status=0; \
 		for check in grid centroid dummies rings; do \
-			tclsh checks/$$check.tcl $(foreach cell,$(CELLS),build/mag/$(cell).mag) || status=1; done; \
+			tclsh checks/$$check.tcl $(foreach cell,$(CELLS) $(BLOCK_CELLS),build/mag/$(cell).mag) || status=1; done; \
 		exit $$status; }
 
 signoff: views
@@ -49,6 +64,10 @@ signoff: views
 # Our areas against Magic's device generator and the kit's standard cells, for doc/primitives.md
 density: views
 	@set -o pipefail; STENMAG_REFERENCES="$(REFERENCES)" $(MAGIC) scripts/density.tcl 2>&1 | grep -E '^(\||density: )'
+
+# Offset and delay of the extracted comparator over 60 fixed-seed samples, written into doc/strongarm.md
+comparator-stats: views
+	@TIMEFORMAT='step comparator-stats: %0R s'; time tclsh scripts/comparator_stats.tcl
 
 test: unit check signoff
 

@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc judge {top} {
+    if {[dict exists [dict get $top properties] stenmag_block]} {
+        return [checks::each_primitive $top judge]
+    }
     set matched_kinds {}
     set plain_kinds {}
     dict for {kind facts} $stenmag::primitives {

@@ -136,6 +136,26 @@ proc checks::hierarchy {top} {
     return $found
 }
 
+# BLOCKS
+# A block is judged through the primitives it places, each once, with the subcell's name on each problem.
+proc checks::each_primitive {top judge} {
+    set problems {}
+    set found 0
+    foreach cell [lrange [hierarchy $top] 1 end] {
+        if {![dict exists [dict get $cell properties] stenmag_primitive]} {
+            continue
+        }
+        incr found
+        foreach problem [$judge $cell] {
+            lappend problems "subcell [dict get $cell name]: $problem"
+        }
+    }
+    if {!$found} {
+        lappend problems "block [dict get $top properties stenmag_block] places no primitive"
+    }
+    return $problems
+}
+
 # GEOMETRY
 # A transform a b c d e f maps x y to a x + b y + c, d x + e y + f.
 proc checks::place {transform rect} {

@@ -29,6 +29,9 @@ proc leaf_kind {cell instance nets body} {
 
 # Rows are keyed by the lower y of each leaf's placed FIXED_BBOX, which is its origin y when unrotated.
 proc judge {top} {
+    if {[dict exists [dict get $top properties] stenmag_block]} {
+        return [checks::each_primitive $top judge]
+    }
     set nets [checks::nets $top]
     set body {}
     dict for {instance use} [dict get $top uses] {

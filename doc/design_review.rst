@@ -38,8 +38,8 @@ Plan review
      - Doubling one unit of four shifted the offset by only 10 mV to 20 mV, and the whole device at double W moved the trip point outside a +-40 mV ramp.
      - high
      - The fault doubles W on every unit of one input device. The offset bench bisects over +-150 mV down to 0.5 mV.
-     - The ``offset_double_w`` fault, and a bench case with a 60 mV source in one input.
-     - not yet
+     - The ``offset_double_w`` fault of the column16 run, and ``known_shift``, the offset bench's search repeated with 60 mV in series with one input, which must read 59 mV to 61 mV.
+     - yes
    * - 5
      - A 10 uA standing bias took 29 % of the energy limit and left no margin.
      - high
@@ -56,8 +56,8 @@ Plan review
      - Every latch powered up at its metastable point, and a drifting output looked like a decision.
      - medium
      - Benches write every row first, and every timed evaluation follows one with the opposite result. The timing measure fails when ``OUT`` is not at a rail before the edge.
-     - ``mac`` prints ``OUT`` before each timed edge, and a case without the priming evaluation must fail.
-     - not yet
+     - ``mac`` prints ``OUT`` before each timed edge, and a case without the priming evaluation must fail. The ``strongarm`` bench already does so for the comparator, and ``tests/strongarm.test.tcl`` runs it without priming and finds no delay printed.
+     - comparator yes, mac not yet
    * - 8
      - A ring check that reads only geometry passed ``ring P`` and a ring procedure that returned early.
      - medium
@@ -102,7 +102,7 @@ The plan's second round of review found three faults in the changed plan. We ent
 Second review
 -------------
 
-The three cases below, S1 to S3, come from a second reading of the plan and concern the column, which is not built yet. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml`` that stays pending until its bench exists. Case S2 was simulated on the extracted mirror primitive. Cases S1 and S3 need the column and the comparator and were not simulated.
+The three cases below, S1 to S3, come from a second reading of the plan. Each rule stands in the column's description, and each case is a project row of ``signoff/column16.toml``. Case S2 was simulated on the extracted mirror primitive and then on the extracted comparator, and case S3 on the extracted comparator. Case S1 needs the column and stays pending until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +121,13 @@ The three cases below, S1 to S3, come from a second reading of the plan and conc
    * - S2
      - With ``EVAL`` low the tail mirror's gate floats down, so the first evaluation after an idle spell starts slower than any timed one.
      - The tail starts every evaluation from the same state. The ``mirror_idle`` bench at ss_cold shows the case, a 0.55 V gate drop after 1 ms and 13.8 ns to regain 90 % of the current against 4.4 ns after 5.5 ns. From a gate pulled to ``VSS`` it takes 18.3 ns, so the suggested pull-down alone is too slow. The reference branch runs whenever ``PD`` is low, so the gate holds its bias. ``mac`` times one evaluation after a long idle spell against the 10 ns limit.
-     - ``idle_decision_time``
-     - not yet
+     - ``idle_decision_time`` on the column, and ``idle_delay`` on the comparator, met at ss_cold and ss_hot
+     - comparator yes, column not yet
    * - S3
      - Offset is measured only at the m = 2 common mode, although m = 3 is supported and leaves the input pair less gain.
      - ``offset`` bisects at the m = 2 and the m = 3 common modes for every sample, and the worse mean plus 3 sigma is held to the limit.
-     - ``offset_m3``
-     - not yet
+     - ``offset_m3``, met at tt, ss_cold and ff_hot on the extracted comparator
+     - yes
 
 Found in design
 ---------------

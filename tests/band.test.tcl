@@ -41,6 +41,22 @@ gives tracks/empty {} {pack}
 refuses band/empty "switch s: no band to lay out" {stenmag::band_layout "switch s" {} {} {} {} none}
 refuses band/garbled "switch s: a band has no items" {stenmag::band_layout "switch s" {{device nfet_01v8 body VSS}} {} {} {} none}
 
+# LONE CONTACTS
+# Two one-pitch fingers in series share the diffusion of their inner node M, which no other leaf and no
+# port touches, so M gets no mcon. Column 276 carries M above the row and G2 below it, and keeps G2's.
+proc finger {flip s d g} {
+    return [dict create kind switch label switch name finger width 92 height 340 flip $flip inset 1 \
+                ports {S {{0 0}} D {{92 340}} G {{0 340}}} nets [dict create S $s D $d G $g]]
+}
+set tap [dict create kind tap label tap name tap width 92 height 272 flip 0 inset 0 ports {B {{92 68}}} nets {B VSS}]
+set band [dict create device nfet_01v8 body VSS items [list $tap [stenmag::space_item 92] \
+              [finger 0 A M G1] [finger 1 M B G2] [stenmag::space_item 92]]]
+set plan [stenmag::band_layout "switch lone" [list $band] {A B G1 G2 VSS} {} {} none]
+gives band/lone_contact_unwired 1 {llength [lsearch -all -index 0 [dict get $plan mcon] 276]}
+set ported [stenmag::band_layout "switch lone" [list $band] {A B G1 G2 M VSS} {} {} none]
+gives band/lone_port_wired 2 {llength [lsearch -all -index 0 [dict get $ported mcon] 276]}
+gives band/neighbours_wired {184 368} {lsort -integer -unique [lmap m [dict get $plan mcon] {expr {[lindex $m 0] in {184 368} ? [lindex $m 0] : [continue]}}]}
+
 # STRAP COLUMNS
 set mirrored [list [segment DA 92 828] [segment DB 276 644]]
 gives straps/mirrored_pair {DA 368 DB 552} {stenmag::strap_columns 1 9 $mirrored {DA DB} {} {{DA DB}}}

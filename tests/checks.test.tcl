@@ -56,6 +56,18 @@ passes check/grid_top_corner_step grid grid_top_corner_step
 fails check/grid_alias_off grid grid_alias_off {"metal1 rect 0.000 1.635 4.600 1.775 um: bottom edge *"}
 passes check/grid_alias_clean grid grid_alias_clean
 
+# BLOCKS
+# A block judges the primitives it places: base_diffpair placed alone in a block
+passes check/centroid_block_clean centroid block_clean
+passes check/dummies_block_clean dummies block_clean
+# The block places centroid_one_step, whose devices are one step off
+fails check/centroid_block_off centroid block_off {"subcell centroid_one_step: device D=DA G=GA centroid is 0.005 um in x *"}
+# The block places dummies_far_dummy, whose right dummy stands far off
+fails check/dummies_block_far dummies block_dummy_far {"subcell dummies_far_dummy: row at y 2.040 um: the right end is r1_6_unit0 *"}
+# A block that places nothing
+fails check/centroid_block_empty centroid block_empty {"block block_empty places no primitive"}
+fails check/dummies_block_empty dummies block_empty {"block block_empty places no primitive"}
+
 # READING
 # A layer that sky130A does not have
 fails check/read_layer_unknown grid read_layer_unknown {"cannot judge: * line 5: 'metal9' is no layer of sky130A"}

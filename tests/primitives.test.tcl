@@ -60,4 +60,18 @@ gives chain/fingers_of_one_device {{{B G A X1} {A G B X2} {B G A X3}}} {
 }
 gives chain/empty {} {stenmag::switch_chain {}}
 
+
+# WIDTH FOR EACH DEVICE
+gives params/diffpair_two_widths {2.0 4.0} {dict get [stenmag::check_params diffpair d [dict merge [reference diffpair diffpair] {w {2.0 4.0}}]] w}
+refuses params/diffpair_three_widths "diffpair d: w '1.0 2.0 3.0' needs one size or one for each of the 2 devices" {
+    stenmag::check_params diffpair d [dict merge [reference diffpair diffpair] {w {1.0 2.0 3.0}}]
+}
+refuses params/decap_two_widths "decap d: w '1.0 2.0' needs one size" {stenmag::check_params decap d [dict merge [reference decap decap] {w {1.0 2.0}}]}
+
+# NAMED SUBCIRCUITS
+set block [file join $root blocks column16 strongarm.spice]
+gives subckt/named_ports {XN XP P Q VSS} {dict get [stenmag::read_subckt $block sa_ncross] ports}
+gives subckt/named_devices 8 {llength [dict get [stenmag::read_subckt $block sa_ncross] devices]}
+refuses subckt/named_missing "stenmag: * has no complete subcircuit sa_nokit" {stenmag::read_subckt $block sa_nokit}
+refuses subckt/unnamed_of_many "stenmag: * line *: a second .subckt" {stenmag::read_subckt $block}
 puts done

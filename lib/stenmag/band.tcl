@@ -372,6 +372,24 @@ proc stenmag::band_plan {who bands ports matched roles ring extra} {
     }
     set width [expr {$row_width + 2 * $ring_x}]
 
+    # LONE CONTACTS
+    # A net that is no port and meets the routing at one contact only is joined by the shared diffusion
+    # alone, as the inner nodes of a series stack are. It gets no wire, since a lone mcon pad is below
+    # met1's least area.
+    set seen [dict create]
+    foreach band $laid {
+        foreach contact [dict get $band contacts] {
+            dict incr seen [dict get $contact net]
+        }
+    }
+    set laid [lmap band $laid {
+        dict set band contacts [lmap contact [dict get $band contacts] {
+            set net [dict get $contact net]
+            expr {$net ni $ports && [dict get $seen $net] == 1 ? [continue] : $contact}
+        }]
+        set band
+    }]
+
     # LI1 BRIDGES
     # Where a net has a contact above the lower band and one below the upper band on the same column, li1
     # runs straight across the tracks between them and joins the two. A net whose only contacts there are

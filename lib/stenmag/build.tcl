@@ -51,11 +51,18 @@ proc stenmag::check_params {primitive cellname params} {
         if {$key ni $wanted} {
             continue
         }
-        set value [dict get $params $key]
-        if {![string is double -strict $value] || $value <= 0 || $value > $high} {
-            error "$who: $key '$value' is not a size above 0 and at most $high um"
+        set values [dict get $params $key]
+        # A two-device primitive may give w for each device, as a fault or an unmatched pair needs.
+        if {$key eq "w" && [primitive_fact $primitive devices] == 2 && [llength $values] == 2} {
+        } elseif {[llength $values] != 1} {
+            error "$who: $key '$values' needs one size[expr {$key eq "w" && [primitive_fact $primitive devices] == 2 ? { or one for each of the 2 devices} : {}}]"
         }
-        db $value "$who: $key"
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0 || $value > $high} {
+                error "$who: $key '$value' is not a size above 0 and at most $high um"
+            }
+            db $value "$who: $key"
+        }
     }
     if {"units" in $wanted} {
         set count [primitive_fact $primitive devices]
@@ -98,7 +105,8 @@ proc stenmag::check_params {primitive cellname params} {
 # SUBCIRCUIT
 # The subcircuit names the nets; the params say how to draw them. Both must agree on every device.
 
-proc stenmag::read_subckt {path} {
+# A file may hold several subcircuits, as a block's schematic does; wanted names the one to read.
+proc stenmag::read_subckt {path {wanted {}}} {
     if {![file readable $path]} {
         error "stenmag: cannot read subcircuit $path"
     }
@@ -111,6 +119,8 @@ proc stenmag::read_subckt {path} {
     set ports {}
     set devices {}
     set number 0
+    set skipping 0
+    set result {}
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
@@ -119,10 +129,20 @@ proc stenmag::read_subckt {path} {
         }
         set words [regexp -all -inline {\S+} [string tolower $line]]
         set original [regexp -all -inline {\S+} $line]
+        if {$skipping} {
+            if {[lindex $words 0] eq ".ends"} {
+                set skipping 0
+            }
+            continue
+        }
         switch -glob -- [lindex $words 0] {
             .subckt {
-                if {$name ne {}} {
+                if {$name ne {} || $result ne {}} {
                     error "stenmag: $path line $number: a second .subckt"
+                }
+                if {$wanted ne {} && [lindex $original 1] ne $wanted} {
+                    set skipping 1
+                    continue
                 }
                 set name [lindex $original 1]
                 set ports [lrange $original 2 end]
@@ -131,7 +151,11 @@ proc stenmag::read_subckt {path} {
                 if {$name eq {}} {
                     error "stenmag: $path line $number: .ends without .subckt"
                 }
-                return [dict create name $name ports $ports devices $devices]
+                set result [dict create name $name ports $ports devices $devices]
+                if {$wanted ne {}} {
+                    return $result
+                }
+                set name {}
             }
             x* - m* {
                 if {$name eq {}} {
@@ -161,7 +185,13 @@ proc stenmag::read_subckt {path} {
             }
         }
     }
-    error "stenmag: $path has no complete .subckt"
+    if {$wanted ne {}} {
+        error "stenmag: $path has no complete subcircuit $wanted"
+    }
+    if {$result eq {} || $name ne {}} {
+        error "stenmag: $path has no complete .subckt"
+    }
+    return $result
 }
 
 # Group the fingers of a subcircuit by drain and gate, in order of first appearance
@@ -174,16 +204,22 @@ proc stenmag::device_groups {subckt params who} {
         if {[dict get $device model] ne $model} {
             error "$who: [dict get $device name] is a [dict get $device model], the params ask for $model"
         }
-        foreach key {w l} {
-            if {abs([dict get $device $key] - [dict get $params $key]) > 1e-9} {
-                error "$who: [dict get $device name] has $key [dict get $device $key], the params ask for [dict get $params $key]"
-            }
+        if {abs([dict get $device l] - [dict get $params l]) > 1e-9} {
+            error "$who: [dict get $device name] has l [dict get $device l], the params ask for [dict get $params l]"
         }
         set key [list $drain $gate]
         if {![dict exists $groups $key]} {
             lappend order $key
             dict set groups $key [dict create drain $drain gate $gate source $source body $body fingers 0]
         }
+        # w is one size, or one for each device in the subcircuit's order
+        set widths [dict get $params w]
+        set index [lsearch -exact $order $key]
+        set w [lindex $widths [expr {[llength $widths] == 1 ? 0 : $index}]]
+        if {$w eq {} || abs([dict get $device w] - $w) > 1e-9} {
+            error "$who: [dict get $device name] has w [dict get $device w], the params ask for [expr {$w eq {} ? {no more devices} : $w}]"
+        }
+        dict set groups $key w $w
         if {$source ne [dict get $groups $key source] || $body ne [dict get $groups $key body]} {
             error "$who: [dict get $device name] differs in source or body from the other fingers of its device"
         }

@@ -1,4 +1,5 @@
 # BY NAME
+# subckt is a file that holds the cell's subcircuit alone, or a file and the subcircuit's name in it.
 proc stenmag::primitive {name cellname params subckt} {
     variable primitives
     if {![dict exists $primitives $name]} {
@@ -12,10 +13,10 @@ proc stenmag::primitive {name cellname params subckt} {
 
 proc stenmag::unit_bands {params rows devices who} {
     set kinds [leaves_of [dict get $params device]]
-    set w [dict get $params w]
     set l [dict get $params l]
-    set unit [leaf_sized [dict get $kinds unit] $w $l $who]
-    set dummy [leaf_sized [dict get $kinds dummy] $w $l $who]
+    set units [lmap device $devices {leaf_sized [dict get $kinds unit] [dict get $device w] $l $who}]
+    set widest [tcl::mathfunc::max {*}[lmap device $devices {dict get $device w}]]
+    set dummy [leaf_sized [dict get $kinds dummy] $widest $l $who]
     set tap [tap_plan [dict get $kinds tap]]
     set body [dict get [lindex $devices 0] body]
     set per_unit [expr {[dict exists $params fingers] ? [dict get $params fingers] / 2 : 1}]
@@ -41,7 +42,7 @@ proc stenmag::unit_bands {params rows devices who} {
             set device [lindex $devices $index]
             set nets [dict create S [dict get $device source] D [dict get $device drain] G [dict get $device gate]]
             for {set i 0} {$i < $per_unit} {incr i} {
-                lappend items [leaf_item unit $unit $nets unit$index]
+                lappend items [leaf_item unit [lindex $units $index] $nets unit$index]
             }
         }
         lappend items {*}$ends [leaf_item tap $tap [dict create B $body]]
@@ -53,7 +54,7 @@ proc stenmag::unit_bands {params rows devices who} {
 # Read and check the subcircuit against the params, and return its devices in subcircuit order
 proc stenmag::unit_devices {primitive cellname params subckt count} {
     set who "$primitive $cellname"
-    set netlist [read_subckt $subckt]
+    set netlist [read_subckt {*}$subckt]
     if {[dict get $netlist name] ne $cellname} {
         error "$who: the subcircuit is named [dict get $netlist name]"
     }
@@ -149,7 +150,8 @@ proc stenmag::crosspair {cellname params subckt} {
     set who "crosspair $cellname"
     set params [check_params crosspair $cellname $params]
     lassign [unit_devices crosspair $cellname $params $subckt 2] devices ports
-    same_nets $devices {source body} $who
+    # Sources may differ, as in a StrongARM latch, whose n pair sits on the input pair's drains.
+    same_nets $devices {body} $who
     lassign $devices a b
     if {[dict get $a gate] ne [dict get $b drain] || [dict get $b gate] ne [dict get $a drain]} {
         error "$who: the gate of each device must be the drain of the other"
@@ -302,7 +304,7 @@ proc stenmag::switch_band {device w l dummies fingers who {invert 0}} {
 proc stenmag::switch_row {cellname params subckt} {
     set who "switch $cellname"
     set params [check_params switch $cellname $params]
-    set netlist [read_subckt $subckt]
+    set netlist [read_subckt {*}$subckt]
     if {[dict get $netlist name] ne $cellname} {
         error "$who: the subcircuit is named [dict get $netlist name]"
     }

@@ -76,3 +76,5 @@ dict set rules via3 diagonal 0
 dict set rules diff space 0.27       ;# difftap.3
 dict set rules poly space 0.21       ;# poly.2
 dict set rules tap distance 15.0     ;# LU.2, most distance from diffusion to a tap of its well
+dict set rules nwell width 0.84      ;# nwell.1
+dict set rules nwell space 1.27      ;# nwell.2a

@@ -1,0 +1,15 @@
+set status 0
+if {[catch {
+    set root [pwd]
+    lappend auto_path [file join $root lib]
+    package require stenmag
+    addpath [file join $root tech sky130 leaf]
+    addpath [file join $root build mag]
+    set cellname [file tail $env(STENMAG_BLOCK)]
+    set pins [source [file join $root blocks $env(STENMAG_BLOCK).tcl]]
+    stenmag::export $cellname $pins
+} problem]} {
+    puts stderr "error: $problem"
+    set status 1
+}
+exit $status

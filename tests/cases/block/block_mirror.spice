@@ -1,0 +1,8 @@
+.subckt block_mirror REF OUT VSS
+XA1 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA2 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB1 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB2 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB3 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB4 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+.ends

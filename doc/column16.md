@@ -1,6 +1,6 @@
 # 16-row CIM column
 
-The column is not built yet. This note holds the rules that its cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
+Of the column's cells only the comparator, `strongarm`, is built so far, and `doc/strongarm.md` describes it. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
 
 ## Design
 
@@ -20,7 +20,9 @@ We ran the `mirror_idle` bench of the primitives run on the extracted 1:4 `mirro
 
 As a hand check, 4 uA must bring about 80 fF (the 40 fF load and some 40 fF of gate) up by 0.82 V, which takes 16 ns.
 
-The suggested NMOS pull-down to `VSS` gives every evaluation the same start, but the slowest one, 18.3 ns against the 10 ns wordline-to-decision limit. The plan therefore keeps the reference branch on whenever `PD` is low. The gate then holds its bias through any idle spell, the reference current (about 86 fJ an evaluation at tt) is counted in the energy, and `PD` turns it off in standby. The `mac` deck times one evaluation that follows 1 us with `EVAL` low against the 10 ns limit (`idle_decision_time`, at ss_cold and ss_hot), and the comparator's own bench times it after 1 us and 1 ms.
+The suggested NMOS pull-down to `VSS` gives every evaluation the same start, but the slowest one, 18.3 ns against the 10 ns wordline-to-decision limit. The plan therefore keeps the reference branch on whenever `PD` is low. The gate then holds its bias through any idle spell, the reference current is counted in the energy, and `PD` turns it off in standby. The `mac` deck times one evaluation that follows 1 us with `EVAL` low against the 10 ns limit (`idle_decision_time`, at ss_cold and ss_hot), and the comparator's own bench times it after 1 us and 1 ms (`idle_delay`).
+
+In the built comparator the tail gate holds, but the common source `S` floats while `EVAL` is low and the input pair charges it towards a threshold below the common mode, further the longer the column idles. On the schematic with a weaker tail this made the decision after 1 ms 12 % to 16 % slower than a primed one. The built tail, a 1:16 mirror by width with a six-finger `EVAL` switch, discharges `S` fast enough that the extracted comparator stays within 3 % of its primed delay.
 
 ## Benches
 

@@ -144,3 +144,11 @@ Found in design
      - The plan's Pelgrom estimate puts a pair of 2 um2 per side below 20 mV at 3 sigma. In the primitives sign-off run, on 100 samples at tt, the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um, reaches 23.4 mV, and 21.5 mV on the dense rows.
      - ``diffpair_w1`` draws the same area in 1.0 um fingers and stays within 17.6 mV, and 14.2 mV on the dense rows. The comparator's input pair takes fingers of at least 1.0 um.
      - ``diffpair_random_offset``, pending, and ``diffpair_w1_random_offset``, met
+   * - D2
+     - The extracted comparator shows a systematic offset of -8 mV at m = 3 and tt that the schematic does not, since the block router lays the nets of each differential pair apart and couples ``INN`` to ``XP`` more than ``INP`` to ``XN``.
+     - The offset rows are met at every corner, the worst at 26.3 mV at ff_hot and m = 3. Routing differential nets alike in ``stenmag::block`` would win the margin back.
+     - ``offset``, ``offset_m3``, met
+   * - D3
+     - The plan budgets 300 um2 and 0.19 pJ for the comparator. The extracted comparator that meets 2 ns at ss_cold takes 753 um2 and 0.51 pJ at tt, with a tail 32 times its 10 uA reference.
+     - The area stays pending as the ``strongarm.area_um2`` goal. The energy leaves about 1 pJ of the 1.5 pJ row for the caps, drivers and latches, which the plan puts at 0.9 pJ.
+     - ``strongarm.area_um2`` goal, pending; ``comparator_energy``, stretch

@@ -9,7 +9,7 @@ stenmag builds each primitive from hand-drawn sky130 leaves on a placement grid 
 
 Matched rows start and end with a tap and a whole dummy unit. A switch row is a one-step tap, a free step and fingers one contacted-poly pitch apart.
 
-We call every primitive as `stenmag::NAME cellname params subckt`, or through `stenmag::primitive NAME cellname params subckt`. The switch primitive's own proc is `stenmag::switch_row`, since a proc named `switch` would hide Tcl's `switch` inside the package. The subcircuit names the nets and lists every finger as a device of its own, without `m` or `nf`. The params say how to draw it, and both must agree on every device.
+We call every primitive as `stenmag::NAME cellname params subckt`, or through `stenmag::primitive NAME cellname params subckt`, where subckt is a file that holds the cell's subcircuit alone, or a file and the name of the subcircuit in it, as a block's schematic holds several. The switch primitive's own proc is `stenmag::switch_row`, since a proc named `switch` would hide Tcl's `switch` inside the package. The subcircuit names the nets and lists every finger as a device of its own, without `m` or `nf`. The params say how to draw it, and both must agree on every device.
 
 ## Leaves
 
@@ -27,7 +27,7 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | key | values | primitives |
 |---|---|---|
 | `device` | `nfet_01v8`, `pfet_01v8` | all but switch |
-| `w`, `l` | um, above 0, at most 20 (w) and 8 (l), on the 5 nm grid | all but switch |
+| `w`, `l` | um, above 0, at most 20 (w) and 8 (l), on the 5 nm grid; w may give one size for each device of a two-device primitive | all but switch |
 | `wn`, `wp`, `l` | n and p finger widths and the common length of a switch | switch |
 | `units` | 1 to 64, one count or one for each device | all but switch |
 | `fingers` | even, 2 to 8, per unit | diffpair, mirror, cascode, crosspair, decap |
@@ -137,9 +137,14 @@ The primitives run plants four faults in a copy of the project and catches all f
 
 We compared two figures with a hand calculation. The decap's gate oxide of 8 um2 at the model's 4.148 nm and a relative permittivity of 3.9 gives 66.6 fF, and the extracted cell gives 70.5 fF at tt, the rest being overlap and wiring. The mirror's unit ratio of 4 sits within 1.1 % of every corner's figure.
 
+## Blocks
+
+`stenmag::block cellname rows nets ports` places built primitives in rows, bottom to top and left to right, and routes the nets between their pins over the cells on met3 and met4. Cells keep one placement step from their neighbours, and more where their wells would break a well rule. Each net takes one met4 trunk, and each of its pins one met3 branch from the pin's met2 strap to the trunk, packed on the tracks by the left-edge algorithm. A port is labelled on its trunk at the block's top edge. The layout arithmetic is plain Tcl in `lib/stenmag/block.tcl`, tested by `tests/block.test.tcl`, and `tests/block.magic.tcl` builds a small block and holds it to Magic's DRC, the four checks and its extraction. The comparator is the first block, in `doc/strongarm.md`. The router does not yet route a differential pair's nets alike, and the comparator's offset shows it.
+
 ## Limitations
 
 - A switch band takes one W for all its fingers. Contacts shared by abutting leaves of different W would carry cuts that do not line up. The switch leaf keeps its diffusion on its centre line, so it takes W in steps of 10 nm.
 - A switch row has one tap, at its start, so it may be at most 15 um long.
+- A cross-coupled pair may have a source for each device, as the StrongARM's n pair does. Its matched nets are the two drains.
 - The switch takes no ring, since a ring round mixed n and p rows would tie only one of the bodies.
 - The unit leaf is one finger pair, so a unit holds an even number of fingers.

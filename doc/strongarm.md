@@ -4,16 +4,18 @@
 
 The `strongarm` cell decides the column's `TOP` node against its `REF` node on the rising edge of `EVAL`, and an SR latch of two NAND gates holds the result on `OUT`. The schematic is `blocks/column16/strongarm.spice`.
 
-| part | devices | W/L (um) |
-|---|---|---|
-| input pair | 4 a side | 2.0/0.5 |
-| n cross pair | 4 a side | 0.5/0.15 |
-| p cross pair | 4 a side | 0.5/0.15 |
-| tail mirror | 2 in the diode, 8 in the output | 0.5/1.0 |
-| `EVAL` switch in series with the tail | 2 | 0.42/0.15 |
-| precharge | 4 pMOS on `P`, `Q`, `XN`, `XP` | 0.42/0.15 |
-| tail reference | 6 pMOS in series, gated by `PD` | 0.42/0.15 |
-| SR latch | two NAND2 | 0.42/0.15 |
+| part | primitive | devices | W/L (um) |
+|---|---|---|---|
+| input pair | `sa_pair`, `diffpair`, `cc` | 4 a side | 2.0/0.5 |
+| n cross pair | `sa_ncross`, `crosspair`, `ABBA` | 4 a side | 1.0/0.15 |
+| p cross pair | `sa_pcross`, `crosspair`, `ABBA` | 4 a side | 1.0/0.15 |
+| tail mirror | `sa_tail`, `mirror`, `ABBA` | 2 in the diode, 8 in the output | 0.5/0.5 and 4.0/0.5 |
+| `EVAL` switch in series with the tail | `sa_switch`, n row | 6 | 0.84/0.15 |
+| precharge of `P`, `Q`, `XN`, `XP` | `sa_switch`, p row | 4 | 0.42/0.15 |
+| tail reference, in series, gated by `PD` | `sa_switch`, p row | 6 | 0.42/0.15 |
+| SR latch of two NAND2 | `sa_latch`, `switch` | 4 n and 4 p | 0.42/0.15 |
+
+The mirror takes one W for each device, so that the tail carries 32 times the reference current in one row of five units. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold after extraction. Each switch row also holds its off end fingers, which the table leaves out.
 
 ## Ports
 
@@ -33,6 +35,19 @@ While `EVAL` is low, the precharge devices hold `P`, `Q`, `XN` and `XP` at `VDD`
 When `EVAL` rises, the tail discharges the common source `S`, and the input pair discharges `P` and `Q` at rates set by `INP` and `INN`. The cross pairs regenerate the difference until one of `XN` and `XP` reaches `VSS`. `XN` falling sets `OUT` to 1, and `XP` falling clears it.
 
 With `PD` high the reference branch is off and the tail gate drifts down to where the leakage into it balances its own diode, 0.19 V at tt.
+
+## Layout
+
+`blocks/column16/strongarm.tcl` builds the six primitives from their subcircuits in `blocks/column16/strongarm.spice`, and `stenmag::block` places them in four rows and routes their nets over the cells on met3 and met4. Each net has one met4 trunk and one met3 branch to each pin's met2 strap.
+
+| row | cells |
+|---|---|
+| top | `sa_latch` |
+| third | `sa_ncross`, `sa_pcross` |
+| second | `sa_pair`, `sa_switch` |
+| bottom | `sa_tail` |
+
+The block draws no ring of its own. The plan asks for one p ring round the comparator, but the ring check holds a p ring to nfets only, and the cross pair, the precharge and the latch are pfets. Every primitive row ends in its own tap, which ties its body within 15 um.
 
 ## Benches
 
@@ -58,65 +73,61 @@ One transient of about 6 s covers all of it. The idle spells pass in steps of up
 
 The `offset` bench finds the trip point by bisection, and its `known_shift_mv` repeats the search with a known 60 mV in series with `INP`.
 
-## Results on the schematic
+## Results
 
-From `signoff sim signoff/column16.toml strongarm --schematic` and `signoff sim signoff/column16.toml offset --schematic --samples 0`, each row at its own corners.
+From `signoff run signoff/column16.toml` on the extracted layout, each row at its own corners. An offset figure is the worse of the mean plus and minus 3 sigma over 30 fixed-seed samples.
 
-| row | limit | ss_cold | ss_hot | tt | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| `decision_delay` (ns) | at most 2 | 1.416 | 1.099 | | | |
-| `idle_delay` (%) | at most 110 | 112.3 | 116.4 | | | |
-| `comparator_energy` (fJ) | stretch | | | 318.6 | | |
-| `standby_current` (nA) | stretch | | | 0.123 | | 25.1 |
-| `known_shift` (mV) | 59 to 61 | 60.06 | 60.06 | 60.06 | 60.06 | 59.77 |
-
-`idle_delay` misses at both slow corners.
-
-| corner | delay after 1 us | after 1 ms | `S` at the primed edge | after 1 us | after 1 ms |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ss_cold | 1.548 ns | 1.590 ns | 0.25 V | 0.40 V | 0.48 V |
-| ss_hot | 1.235 ns | 1.280 ns | 0.36 V | 0.59 V | 0.72 V |
+| `offset`, m = 2 (mV) | within 30 | -14.6 | -13.9 | | -15.4 |
+| `offset_m3`, m = 3 (mV) | within 30 | -23.2 | -18.3 | | -26.3 |
+| `decision_delay` (ns) | at most 2 | | 1.921 | 1.403 | |
+| `idle_delay` (%) | at most 110 | | 101.4 | 102.6 | |
+| `known_shift` (mV) | 59 to 61, at all five corners | 60.06 to 60.35 | | | |
+| `comparator_energy` (fJ) | stretch | 509.9 | | | |
+| `standby_current` (nA) | stretch | 0.125 | | | 25.3 |
+| `strongarm.area_um2` | goal, at most 300 | 752.9 | | | |
 
-The tail gate holds its bias through the idle spells as planned, but the common source `S` does not. The `EVAL` switch leaves `S` floating while `EVAL` is low, and the input pair charges it from the precharged `P` and `Q` to about a threshold below the common mode. The 5.5 ns of a normal cycle leave it well short, so each evaluation after a longer spell must first discharge more charge from `S`. Setting `S` by hand to its primed level just before the idle edges brought both ratios within 0.1 % of 100 %.
+Every row is met but the area goal, which stands in `signoff/pending`. The `offset_double_w` fault, the input device drawn at double W, moves the offset to -59.6 mV at ff_hot and fails the `offset` row.
+
+- The offset carries a systematic part of -4 mV at m = 2 and -8 mV at m = 3 at tt (see the statistics below), which the schematic does not show. The router lays the two nets of each differential pair apart, and the extraction gives `INN` 1.48 fF to `XP` against 0.17 fF from `INP` to `XN`, and `P` 1.1 fF more than `Q`. Routing the pairs alike would take the mean back to the schematic's.
+- Under mismatch the delay at ss_cold spreads to 2.10 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.92 ns.
+- On the extracted layout the cycle takes 510 fJ at tt against 351 fJ on the schematic, the difference being the wiring of `XN`, `XP`, `P` and `Q`, 11 fF to 19 fF each.
 
 ## Energy
 
-At tt the cycle takes 317.6 fJ from `VDD`, 1.0 fJ from `EVAL` and 0.02 fJ from the inputs. An ideal clock source takes back on the fall what it gave on the rise. It puts 5.2 fC on the gates as `EVAL` rises, so a real driver would draw about 9 fJ more.
-
-We checked the `VDD` share by hand. The schematic gives no junction areas, so only gate capacitance (8.33 fF/um2 from the kit's 4.148 nm oxide) and overlap (0.245 fF/um an edge) count. The swings are read from the same run.
+We checked the energy per decision once against a hand sum, on the schematic at tt, where a run of the `strongarm` deck takes 348.5 fJ from `VDD`, 2.9 fJ from `EVAL` and nothing from the inputs over the timed cycle. The schematic gives no junction areas, so the sum counts gate capacitance (8.33 fF/um2 from the kit's 4.148 nm oxide) and overlap (0.245 fF/um an edge) only. The swings come from the same run.
 
 | switched node | capacitance taken | swing | charge from `VDD` |
 |---|---|---|---|
-| input-pair channels, through `P` and `Q` into `S` | 2 x 33.3 fF | 0.40 V, `S` at the `EVAL` edge | 26.6 fC |
-| `P` and `Q` | 3.9 fF and 3.8 fF | 1.8 V | 13.9 fC |
-| `XN`, the side that falls | 7.1 fF | 1.8 V | 12.8 fC |
-| `XP`, the side that dips and recovers | 7.1 fF | 0.34 V | 2.4 fC |
-| `OUT` | 1.5 fF | 1.8 V | 2.8 fC |
+| input-pair channels, through `P` and `Q` into `S` | 2 x 33.3 fF | 0.39 V, `S` at the `EVAL` edge | 26.3 fC |
+| `P` and `Q` | 3.0 fF each | 1.8 V | 10.9 fC |
+| `XN`, the side that falls | 13.1 fF | 1.8 V | 23.6 fC |
+| `XP`, the side that dips and recovers | 13.1 fF | 0.44 V | 5.8 fC |
+| `OUT` | 1.5 fF | 1.8 V | 2.7 fC |
 | tail reference | 9.99 uA for 12 ns | | 119.9 fC |
 
-The sum is 178.4 fC, or 321 fJ at 1.8 V, 1 % above the simulated share.
-
-The reference branch draws 9.99 uA at tt and takes 216 fJ of the 319 fJ, against the plan's 4 uA and 86 fJ. The plan's budget for the comparator and its tail reference together is 190 fJ.
+The sum is 189.2 fC, or 340.6 fJ at 1.8 V, 2.3 % below the simulated share. The reference branch takes about a third of the energy, 216 fJ a cycle, against the plan's 86 fJ for a 4 uA reference. The wide tail needs six fingers in the reference stack to bias it fast enough for the 2 ns decision, and twelve fingers (5 uA) left 1.97 ns at ss_cold after extraction.
 
 ## Mismatch statistics
 
 `make comparator-stats` runs the `offset` and `strongarm` benches over 60 fixed-seed mismatch samples at tt and ss_cold through `signoff sim ... --samples 60`, and writes the table below. Seeds 1 to 30 are the offset rows' own sign-off samples, and the script fails if their sigma at tt lies outside the sampling spread of the 60-sample sigma.
 
 <!-- comparator-stats: from here to the closing mark, written by make comparator-stats -->
-Seeds 1 to 60 at tt and ss_cold, on the schematic,
-from `tclsh scripts/comparator_stats.tcl --schematic` (5 min with 4 runs at a time).
+Seeds 1 to 60 at tt and ss_cold, on the extracted netlist,
+from `make comparator-stats` (30 min with 4 runs at a time).
 
 | figure | corner | mean | sigma | least | greatest |
 |---|---|---|---|---|---|
-| offset at m = 2 (mV) | tt | -1.34 | 3.21 | -7.47 | 8.06 |
-| offset at m = 2 (mV) | ss_cold | -1.24 | 3.37 | -7.47 | 7.76 |
-| offset at m = 3 (mV) | tt | -1.78 | 3.94 | -9.81 | 8.06 |
-| offset at m = 3 (mV) | ss_cold | -1.40 | 3.85 | -9.23 | 8.06 |
-| delay (ns) | tt | 0.664 | 0.035 | 0.591 | 0.741 |
-| delay (ns) | ss_cold | 1.416 | 0.121 | 1.180 | 1.703 |
+| offset at m = 2 (mV) | tt | -4.43 | 3.17 | -13.62 | 0.73 |
+| offset at m = 2 (mV) | ss_cold | -3.04 | 3.19 | -12.74 | 2.20 |
+| offset at m = 3 (mV) | tt | -8.22 | 5.00 | -22.12 | 2.20 |
+| offset at m = 3 (mV) | ss_cold | -4.77 | 4.30 | -18.02 | 4.54 |
+| delay (ns) | tt | 0.890 | 0.016 | 0.857 | 0.935 |
+| delay (ns) | ss_cold | 1.932 | 0.053 | 1.834 | 2.097 |
 
 The sign-off draws seeds 1 to 30, so its sigma at tt comes from the same runs.
 
-- offset at m = 2: 3.16 mV over seeds 1 to 30 against 3.21 mV over all 60, within the sampling spread.
-- offset at m = 3: 3.77 mV over seeds 1 to 30 against 3.94 mV over all 60, within the sampling spread.
+- offset at m = 2: 3.35 mV over seeds 1 to 30 against 3.17 mV over all 60, within the sampling spread.
+- offset at m = 3: 5.05 mV over seeds 1 to 30 against 5.00 mV over all 60, within the sampling spread.
 <!-- comparator-stats end -->

@@ -27,7 +27,8 @@ proc leaf_kind {cell instance nets body} {
     return [list unit $type]
 }
 
-# Rows are keyed by the lower y of each leaf's placed FIXED_BBOX, which is its origin y when unrotated.
+# A row is the leaves whose placed outlines overlap in y, since a narrower unit stands raised in its band;
+# it is keyed by the lowest y of its outlines.
 proc judge {top} {
     if {[dict exists [dict get $top properties] stenmag_block]} {
         return [checks::each_primitive $top judge]
@@ -40,15 +41,26 @@ proc judge {top} {
             lappend body {*}[dict get $nets pins $instance,B]
         }
     }
-    set rows [dict create]
+    set leaves {}
     dict for {instance use} [dict get $top uses] {
         set leaf [dict get $use cell]
         lassign [leaf_kind [checks::subcell $top $instance] $instance $nets $body] kind type
         if {$kind eq {}} {
             continue
         }
-        lassign [checks::outline $top $instance] x1 y1 x2
-        dict lappend rows $y1 [dict create x1 $x1 x2 $x2 kind $kind type $type instance $instance leaf $leaf]
+        lassign [checks::outline $top $instance] x1 y1 x2 y2
+        lappend leaves [dict create x1 $x1 x2 $x2 y1 $y1 y2 $y2 kind $kind type $type instance $instance leaf $leaf]
+    }
+    set rows [dict create]
+    set key {}
+    set reach {}
+    foreach item [lsort -real -command {apply {{a b} {expr {[dict get $a y1] < [dict get $b y1] ? -1 : [dict get $a y1] > [dict get $b y1]}}}} $leaves] {
+        if {$key eq {} || [dict get $item y1] >= $reach} {
+            set key [dict get $item y1]
+            set reach [dict get $item y2]
+        }
+        set reach [expr {max($reach, [dict get $item y2])}]
+        dict lappend rows $key $item
     }
     if {[dict size $rows] == 0} {
         return [list "holds no leaf instances"]

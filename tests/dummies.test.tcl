@@ -37,4 +37,6 @@ passes check/dummies_switch_gap dummies base_break
 fails check/dummies_empty_slot dummies dummies_empty_slot \
     {"row at y 1.700 um: r1_3_unit1 and r1_5_unit1 do not abut (r1_3_unit1 ends at x 4.600 um, r1_5_unit1 starts at x 6.440 um)"} {"*dummy*"}
 
+# The base mirror with its diode r1_4_unit0 raised one step, as a narrower unit stands in its band
+passes check/dummies_raised_unit dummies dummies_raised_unit
 puts done

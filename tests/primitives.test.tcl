@@ -68,6 +68,11 @@ refuses params/diffpair_three_widths "diffpair d: w '1.0 2.0 3.0' needs one size
 }
 refuses params/decap_two_widths "decap d: w '1.0 2.0' needs one size" {stenmag::check_params decap d [dict merge [reference decap decap] {w {1.0 2.0}}]}
 
+# Units of different W centre their gates on one line only where the widths differ by whole pairs of steps
+refuses topology/mirror_widths_off_step "mirror mirror: w 0.5 and 4.0 um differ by 3.500 um, not a multiple of 0.680 um, so *" {
+    stenmag::mirror mirror [dict merge [reference mirror mirror] {w {0.5 4.0}}] [file join $cases mirror_wide_output.spice]
+}
+
 # NAMED SUBCIRCUITS
 set block [file join $root blocks column16 strongarm.spice]
 gives subckt/named_ports {XN XP P Q VSS} {dict get [stenmag::read_subckt $block sa_ncross] ports}

@@ -34,14 +34,14 @@ XB4 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .subckt sa_tail BIAS T VSS
 XA1 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 XA2 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
-XB1 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB2 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB3 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB4 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB5 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB6 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB7 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
-XB8 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
+XB1 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB2 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB3 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB4 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB5 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB6 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB7 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
+XB8 T BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5
 .ends
 
 .subckt sa_switch S T EVAL P Q XN XP PD BIAS VDD VSS

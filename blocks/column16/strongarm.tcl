@@ -6,7 +6,7 @@ set primitives {
     sa_pair    {diffpair  {device nfet_01v8 w 2.0 l 0.5 units 2 fingers 2 pattern cc dummies 1 ring none}}
     sa_ncross  {crosspair {device nfet_01v8 w 1.0 l 0.15 units 2 fingers 2 pattern ABBA dummies 1 ring none}}
     sa_pcross  {crosspair {device pfet_01v8 w 1.0 l 0.15 units 2 fingers 2 pattern ABBA dummies 1 ring none}}
-    sa_tail    {mirror    {device nfet_01v8 w {0.5 4.0} l 0.5 units {1 4} fingers 2 pattern ABBA dummies 1 ring none}}
+    sa_tail    {mirror    {device nfet_01v8 w {0.5 3.9} l 0.5 units {1 4} fingers 2 pattern ABBA dummies 1 ring none}}
     sa_switch  {switch    {wn 0.84 wp 0.42 l 0.15 dummies 1 ring none}}
     sa_latch   {switch    {wn 0.42 wp 0.42 l 0.15 dummies 1 ring none}}
 }

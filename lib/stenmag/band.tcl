@@ -4,14 +4,19 @@
 # net's segments and leave at the top edge when the net is a port. An item of a band is a tap, dummy,
 # unit or switch leaf, or a space; a switch leaf may be flipped about its centre line.
 
-proc stenmag::leaf_item {kind plan nets {label {}} {flip 0}} {
+# raise lifts the leaf within its band, so that unit leaves of different widths keep their gates on one line.
+proc stenmag::leaf_item {kind plan nets {label {}} {flip 0} {raise 0}} {
     if {$label eq {}} {
         set label $kind
     }
     lassign [dict get $plan bbox] x1 y1 x2 y2
     set inset [expr {[dict exists $plan inset] ? [dict get $plan inset] : 0}]
     return [dict create kind $kind label $label name [dict get $plan name] width [expr {$x2 - $x1}] \
-                height [expr {$y2 - $y1}] ports [dict get $plan ports] nets $nets flip $flip inset $inset]
+                height [expr {$y2 - $y1}] ports [dict get $plan ports] nets $nets flip $flip inset $inset raise $raise]
+}
+
+proc stenmag::raise_of {item} {
+    return [expr {[dict exists $item raise] ? [dict get $item raise] : 0}]
 }
 
 proc stenmag::space_item {width} {
@@ -61,6 +66,7 @@ proc stenmag::band_contacts {items x} {
                         set py [expr {$height - $py}]
                     }
                     set side [expr {2 * $py < $height ? "below" : "above"}]
+                    incr py [raise_of $item]
                     set column [expr {$x + $px}]
                     set key $column,$side
                     if {[dict exists $contacts $key] && [dict get $contacts $key net] ne $net} {
@@ -353,7 +359,7 @@ proc stenmag::band_plan {who bands ports matched roles ring extra} {
         foreach item $placed {
             incr band_width [dict get $item width]
             if {[dict get $item kind] ne "space"} {
-                set height [expr {max($height, [dict get $item height])}]
+                set height [expr {max($height, [raise_of $item] + [dict get $item height])}]
             }
         }
         set taps [llength [lsearch -all -exact [lmap item $placed {dict get $item kind}] tap]]
@@ -559,7 +565,7 @@ proc stenmag::band_plan {who bands ports matched roles ring extra} {
             incr n
             if {[dict get $item kind] ne "space"} {
                 dict lappend plan leaves [list [dict get $item name] r[expr {$index + 1}]_${n}_[dict get $item label] \
-                    [dict get $item x] $leaf_y [dict get $item flip] [dict get $item height]]
+                    [dict get $item x] [expr {$leaf_y + [raise_of $item]}] [dict get $item flip] [dict get $item height]]
             }
         }
         foreach contact [dict get $band contacts] {

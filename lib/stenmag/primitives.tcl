@@ -14,8 +14,19 @@ proc stenmag::primitive {name cellname params subckt} {
 proc stenmag::unit_bands {params rows devices who} {
     set kinds [leaves_of [dict get $params device]]
     set l [dict get $params l]
-    set units [lmap device $devices {leaf_sized [dict get $kinds unit] [dict get $device w] $l $who}]
     set widest [tcl::mathfunc::max {*}[lmap device $devices {dict get $device w}]]
+
+    # A narrower unit rises by half the difference in W, so that every gate centres on one line. The
+    # rise must be whole placement steps, or the centroids could not meet.
+    set raises [lmap device $devices {
+        set half [expr {([db $widest] - [db [dict get $device w]]) / 2.0}]
+        if {$half != int($half) || int($half) % [pitch y]} {
+            error "$who: w [dict get $device w] and $widest um differ by [um [expr {round(2 * $half)}]] um, not a multiple\
+                of [um [expr {2 * [pitch y]}]] um, so their gates cannot centre on one line"
+        }
+        expr {int($half)}
+    }]
+    set units [lmap device $devices {leaf_sized [dict get $kinds unit] [dict get $device w] $l $who}]
     set dummy [leaf_sized [dict get $kinds dummy] $widest $l $who]
     set tap [tap_plan [dict get $kinds tap]]
     set body [dict get [lindex $devices 0] body]
@@ -42,7 +53,7 @@ proc stenmag::unit_bands {params rows devices who} {
             set device [lindex $devices $index]
             set nets [dict create S [dict get $device source] D [dict get $device drain] G [dict get $device gate]]
             for {set i 0} {$i < $per_unit} {incr i} {
-                lappend items [leaf_item unit [lindex $units $index] $nets unit$index]
+                lappend items [leaf_item unit [lindex $units $index] $nets unit$index 0 [lindex $raises $index]]
             }
         }
         lappend items {*}$ends [leaf_item tap $tap [dict create B $body]]

@@ -22,7 +22,7 @@ As a hand check, 4 uA must bring about 80 fF (the 40 fF load and some 40 fF of g
 
 The suggested NMOS pull-down to `VSS` gives every evaluation the same start, but the slowest one, 18.3 ns against the 10 ns wordline-to-decision limit. The plan therefore keeps the reference branch on whenever `PD` is low. The gate then holds its bias through any idle spell, the reference current is counted in the energy, and `PD` turns it off in standby. The `mac` deck times one evaluation that follows 1 us with `EVAL` low against the 10 ns limit (`idle_decision_time`, at ss_cold and ss_hot), and the comparator's own bench times it after 1 us and 1 ms (`idle_delay`).
 
-In the built comparator the tail gate holds, but the common source `S` floats while `EVAL` is low and the input pair charges it towards a threshold below the common mode, further the longer the column idles. On the schematic with a weaker tail this made the decision after 1 ms 12 % to 16 % slower than a primed one. The built tail, a 1:32 mirror by width with a six-finger `EVAL` switch, discharges `S` fast enough that the extracted comparator stays within 3 % of its primed delay.
+In the built comparator the tail gate holds, but the common source `S` floats while `EVAL` is low and the input pair charges it towards a threshold below the common mode, further the longer the column idles. On the schematic with a weaker tail this made the decision after 1 ms 12 % to 16 % slower than a primed one. The built tail, a 1:31 mirror by width with a six-finger `EVAL` switch, discharges `S` fast enough that the extracted comparator stays within 3 % of its primed delay.
 
 ## Benches
 

@@ -9,13 +9,13 @@ The `strongarm` cell decides the column's `TOP` node against its `REF` node on t
 | input pair | `sa_pair`, `diffpair`, `cc` | 4 a side | 2.0/0.5 |
 | n cross pair | `sa_ncross`, `crosspair`, `ABBA` | 4 a side | 1.0/0.15 |
 | p cross pair | `sa_pcross`, `crosspair`, `ABBA` | 4 a side | 1.0/0.15 |
-| tail mirror | `sa_tail`, `mirror`, `ABBA` | 2 in the diode, 8 in the output | 0.5/0.5 and 4.0/0.5 |
+| tail mirror | `sa_tail`, `mirror`, `ABBA` | 2 in the diode, 8 in the output | 0.5/0.5 and 3.9/0.5 |
 | `EVAL` switch in series with the tail | `sa_switch`, n row | 6 | 0.84/0.15 |
 | precharge of `P`, `Q`, `XN`, `XP` | `sa_switch`, p row | 4 | 0.42/0.15 |
 | tail reference, in series, gated by `PD` | `sa_switch`, p row | 6 | 0.42/0.15 |
 | SR latch of two NAND2 | `sa_latch`, `switch` | 4 n and 4 p | 0.42/0.15 |
 
-The mirror takes one W for each device, so that the tail carries 32 times the reference current in one row of five units. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold after extraction. Each switch row also holds its off end fingers, which the table leaves out.
+The mirror takes one W for each device, so that the tail carries 31 times the reference current in one row of five units. The output units are 3.4 um wider than the diode, two placement steps, so the diode rises by one step and all gates centre on one line. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold after extraction. Each switch row also holds its off end fingers, which the table leaves out.
 
 ## Ports
 
@@ -81,7 +81,7 @@ From `signoff run signoff/column16.toml` on the extracted layout, each row at it
 |---|---|---|---|---|---|
 | `offset`, m = 2 (mV) | within 30 | -14.6 | -13.9 | | -15.4 |
 | `offset_m3`, m = 3 (mV) | within 30 | -23.2 | -18.3 | | -26.3 |
-| `decision_delay` (ns) | at most 2 | | 1.921 | 1.403 | |
+| `decision_delay` (ns) | at most 2 | | 1.929 | 1.408 | |
 | `idle_delay` (%) | at most 110 | | 101.4 | 102.6 | |
 | `known_shift` (mV) | 59 to 61, at all five corners | 60.06 to 60.35 | | | |
 | `comparator_energy` (fJ) | stretch | 509.9 | | | |
@@ -91,7 +91,7 @@ From `signoff run signoff/column16.toml` on the extracted layout, each row at it
 Every row is met but the area goal, which stands in `signoff/pending`. The `offset_double_w` fault, the input device drawn at double W, moves the offset to -59.6 mV at ff_hot and fails the `offset` row.
 
 - The offset carries a systematic part of -4 mV at m = 2 and -8 mV at m = 3 at tt (see the statistics below), which the schematic does not show. The router lays the two nets of each differential pair apart, and the extraction gives `INN` 1.48 fF to `XP` against 0.17 fF from `INP` to `XN`, and `P` 1.1 fF more than `Q`. Routing the pairs alike would take the mean back to the schematic's.
-- Under mismatch the delay at ss_cold spreads to 2.10 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.92 ns.
+- Under mismatch the delay at ss_cold spreads to 2.10 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.93 ns.
 - On the extracted layout the cycle takes 510 fJ at tt against 351 fJ on the schematic, the difference being the wiring of `XN`, `XP`, `P` and `Q`, 11 fF to 19 fF each.
 
 ## Energy

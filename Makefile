@@ -7,10 +7,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 
 # Reference instances as cell:primitive, with their sources in primitives/PRIMITIVE/
 REFERENCES = diffpair:diffpair diffpair_w1:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
-	switch:switch rowdrive:switch dummy:dummy decap:decap
+	switch:switch rowdrive:switch dummy:dummy decap:decap mimarray:mimarray
 CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
 # Blocks as folder/cell under blocks/, each with its generator script and schematic
-BLOCKS = column16/strongarm
+BLOCKS = column16/strongarm column16/cap_array
 BLOCK_CELLS = $(notdir $(BLOCKS))
 block_of = $(filter %/$(1),$(BLOCKS))
 primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))
@@ -18,7 +18,7 @@ LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl tech/sky130/kit.tc
 	scripts/build_primitive.tcl scripts/build_block.tcl
 VIEWS = $(foreach cell,$(CELLS) $(BLOCK_CELLS),build/views/$(cell))
 
-.PHONY: all views unit check signoff density comparator-stats test clean
+.PHONY: all views primitives unit check signoff density comparator-stats test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -26,6 +26,10 @@ all: views
 
 views:
 	@TIMEFORMAT='step views: %0R s'; time $(MAKE) --no-print-directory -s $(VIEWS)
+
+# The primitives alone, without the blocks built from them
+primitives:
+	@$(MAKE) --no-print-directory -s $(foreach cell,$(CELLS),build/views/$(cell))
 
 # One Magic run writes every view of a primitive: mag, GDS, LEF, extracted SPICE and pin list.
 build/views/%: primitives/$$(call primitive_of,$$*)/$$*.spice primitives/$$(call primitive_of,$$*)/$$*.params.tcl $(LIBRARY)

@@ -18,6 +18,9 @@ proc judge {top} {
         return [list "no stenmag_primitive property"]
     }
     set primitive [dict get $properties stenmag_primitive]
+    if {$primitive eq "mimarray"} {
+        return [mim_groups $top]
+    }
     if {$primitive ni [concat $matched_kinds $plain_kinds]} {
         return [list "stenmag_primitive '$primitive' is not one of [join [concat $matched_kinds $plain_kinds] {, }]"]
     }
@@ -169,6 +172,65 @@ proc units {top} {
         lappend units [dict create instance $instance device [join $device] gates $rects]
     }
     return [list $units $problems]
+}
+
+# MIM GROUPS
+# A MiM unit is a leaf with a cap plate whose B port reaches a pin GROUP_R<row>; units that share a top
+# plate are told apart by that pin only. Each group's plate-area centroid must meet the centroid of all
+# units within a manufacturing step. Dummy units, whose plates are shorted and have no B port, weigh nothing.
+proc mim_groups {top} {
+    set nets [checks::nets $top]
+    set plates [dict create]
+    foreach shape [checks::flat $top mimcap] {
+        lassign $shape - x1 y1 x2 y2 instance
+        dict lappend plates $instance [list $x1 $y1 $x2 $y2]
+    }
+    set groups [dict create]
+    set problems {}
+    dict for {instance rects} $plates {
+        if {$instance eq {}} {
+            lappend problems "the cell draws a cap plate of its own, outside any unit"
+            continue
+        }
+        if {![dict exists $nets pins $instance,B]} {
+            continue
+        }
+        set names {}
+        foreach id [dict get $nets pins $instance,B] {
+            if {[dict exists $nets names $id]} {
+                lappend names {*}[dict get $nets names $id]
+            }
+        }
+        set groups_found [lsort -unique [lmap name $names {
+            expr {[regexp {^(.+)_R\d+$} $name -> group] ? $group : [continue]}
+        }]]
+        if {[llength $groups_found] != 1} {
+            lappend problems "unit $instance reaches [expr {$names eq {} ? {no pin} : "the pins [join $names {, }]"}], not one pin GROUP_R<row>"
+            continue
+        }
+        dict lappend groups [lindex $groups_found 0] [dict create instance $instance gates $rects]
+    }
+    if {$problems ne {}} {
+        return $problems
+    }
+    if {[dict size $groups] < 2} {
+        return [list "the array holds [dict size $groups] group[expr {[dict size $groups] == 1 ? {} : {s}}] of units, and a matched array needs two or more"]
+    }
+    set step [stenmag::rule grid db]
+    set tolerance [checks::length $top $step]
+    lassign [gate_centroid [concat {*}[dict values $groups]]] cx cy
+    foreach group [lsort [dict keys $groups]] {
+        set members [dict get $groups $group]
+        lassign [gate_centroid $members] x y
+        set dx [expr {$x - $cx}]
+        set dy [expr {$y - $cy}]
+        if {abs($dx) > $tolerance - 1e-6 || abs($dy) > $tolerance - 1e-6} {
+            set count [llength $members]
+            lappend problems "group $group centroid is [checks::um $top $dx] um in x and [checks::um $top $dy] um in y\
+                off the centroid of all units ($count unit[expr {$count == 1 ? {} : {s}}], each offset must stay below [format %.3f $step] um)"
+        }
+    }
+    return $problems
 }
 
 # Centroid of the units' gate rectangles, each weighed by its area

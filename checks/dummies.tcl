@@ -33,6 +33,10 @@ proc judge {top} {
     if {[dict exists [dict get $top properties] stenmag_block]} {
         return [checks::each_primitive $top judge]
     }
+    set properties [dict get $top properties]
+    if {[dict exists $properties stenmag_primitive] && [dict get $properties stenmag_primitive] eq "mimarray"} {
+        return [mim_columns $top]
+    }
     set nets [checks::nets $top]
     set body {}
     dict for {instance use} [dict get $top uses] {
@@ -116,6 +120,47 @@ proc judge {top} {
                     ([dict get $a instance] ends at x [checks::um $top [dict get $a x2]] um,\
                     [dict get $b instance] starts at x [checks::um $top [dict get $b x1]] um)"
             }
+        }
+    }
+    return $problems
+}
+
+# MIM COLUMNS
+# Every column of MiM units starts and ends with a dummy unit, a cap leaf without a B port, one row pitch
+# from its neighbour, as the units stand from each other.
+proc mim_columns {top} {
+    set columns [dict create]
+    dict for {instance use} [dict get $top uses] {
+        set cell [checks::subcell $top $instance]
+        if {[checks::flat $cell mimcap] eq {}} {
+            continue
+        }
+        set kind [expr {"B" in [lmap label [dict get $cell labels] {lindex $label end}] ? "unit" : "dummy"}]
+        lassign [checks::outline $top $instance] x1 y1 x2 y2
+        dict lappend columns $x1 [dict create y1 $y1 y2 $y2 kind $kind instance $instance leaf [dict get $use cell]]
+    }
+    if {[dict size $columns] == 0} {
+        return [list "holds no MiM units"]
+    }
+    set problems {}
+    foreach x [lsort -real [dict keys $columns]] {
+        set column [lsort -command {apply {{a b} {expr {[dict get $a y1] < [dict get $b y1] ? -1 : [dict get $a y1] > [dict get $b y1]}}}} [dict get $columns $x]]
+        set at "column at x [checks::um $top $x] um"
+        set units [lsearch -all -exact [lmap item $column {dict get $item kind}] unit]
+        if {$units eq {}} {
+            continue
+        }
+        set pitches [lsort -unique [lmap a [lrange $column 0 end-1] b [lrange $column 1 end] {expr {[dict get $b y1] - [dict get $a y1]}}]]
+        foreach end {bottom top} index [list [lindex $units 0] [lindex $units end]] side {-1 1} {
+            set unit [lindex $column $index]
+            set neighbour [lindex $column [expr {$index + $side}]]
+            if {$neighbour eq {} || [dict get $neighbour kind] ne "dummy"} {
+                lappend problems "$at: the $end end is [dict get $unit instance] ([dict get $unit leaf]) at y\
+                    [checks::um $top [dict get $unit y1]] um, not a dummy"
+            }
+        }
+        if {[llength $pitches] > 1} {
+            lappend problems "$at: its units and dummies stand [join [lmap p $pitches {checks::um $top $p}] { and }] um apart, not at one row pitch"
         }
     }
     return $problems

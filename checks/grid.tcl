@@ -151,8 +151,10 @@ proc tracks {cell} {
                         (every [format %.3f [dict get $rule pitch]] um)"
                 }
             }
-            # Both edges free: each may sit at an allowed distance from a different track, so they must share one.
-            if {$exposed == 2 && $off == 0 && ![centred $low $high $pitch $lengths]} {
+            # Both edges free: each may sit at an allowed distance from a different track, so they must share
+            # one, unless the rect is a jog of one wire width that joins two tracks against the layer's direction.
+            set jog [expr {abs(($end - $start) - [checks::length $cell [dict get $rule width]]) < 1e-6}]
+            if {$exposed == 2 && $off == 0 && !$jog && ![centred $low $high $pitch $lengths]} {
                 lappend problems "$type rect [checks::um $cell {*}$rect] um: its edges at [lindex $sides 0]\
                     [checks::um $cell $low] and [checks::um $cell $high] um are not centred on one $layer track\
                     with a half width of $allowed um"

@@ -74,13 +74,13 @@ Plan review
      - The 16 fF parasitic budget on ``TOP`` gave 5.7 % gain error at cap low.
      - medium
      - The budget is 14 fF, and the ``TOP`` trunk runs on met4 over its own units.
-     - The ``gain_error`` row at ff_cold and ff_hot, and the INL reference compared with ``mac`` at one point.
-     - not yet
+     - The cap array's ``top_parasitic`` and ``ref_parasitic`` rows, at most 14 fF on each extracted plate at every corner, then the ``gain_error`` row at ff_cold and ff_hot, and the INL reference compared with ``mac`` at one point.
+     - array yes, column not yet
 
 Plan review, round 2
 --------------------
 
-The plan's second round of review found three faults in the changed plan. We enter each with the part that it concerns, and findings 11 and 13 come with the row and the cap array.
+The plan's second round of review found three faults in the changed plan. We enter each with the part that it concerns, and finding 11 comes with the row.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +98,13 @@ The plan's second round of review found three faults in the changed plan. We ent
      - A switch row's end dummy is an off finger listed in the subcircuit, gate and outer diffusion on the body and inner diffusion on the end net. The band also refuses two nets on one column.
      - ``rowdrive``, whose rows start and end on ``INB``, passes LVS in the primitives run. The ``switch_dummy_body`` fault ties the end fingers to the body and lets the band keep the first net on a column, and LVS fails on ``rowdrive``.
      - yes
+
+   * - 13
+     - All sixteen ``REF`` units share the ``REF`` top plate and each bottom plate is its own net, so a check that groups units by net sees one group of sixteen. A generator bug that maps group j to rows 4j to 4j + 3 puts the TH = 0011 centroid 26 um from the stack centre, and such a check passes it.
+     - medium
+     - The ``mimarray`` names each bottom-plate pin by its group and row, writes its map into the cell as ``stenmag_groups``, and refuses a map whose groups do not centre on the array. The ``centroid`` check groups MiM units by the pin that each bottom plate reaches.
+     - ``map/reference_rows_stacked`` in ``tests/mimarray.test.tcl`` refuses the stacked map, and ``centroid_mim_unit_moved`` fails a group one step off. The column's check, which traces each ``REF`` bottom plate to its ``TH`` bit, comes with the column.
+     - array yes, column not yet
 
 Second review
 -------------
@@ -152,3 +159,15 @@ Found in design
      - The plan budgets 300 um2 and 0.19 pJ for the comparator. The extracted comparator that meets 2 ns at ss_cold takes 753 um2 and 0.51 pJ at tt, with a tail 31 times its 10 uA reference.
      - The area stays pending as the ``strongarm.area_um2`` goal. The energy leaves about 1 pJ of the 1.5 pJ row for the caps, drivers and latches, which the plan puts at 0.9 pJ.
      - ``strongarm.area_um2`` goal, pending; ``comparator_energy``, stretch
+   * - D4
+     - The plan's cap array puts ``TOP`` on the left in even rows and on the right in odd rows. Its two plates then cross in all fifteen gaps, and the extracted array gives a Cp of 15.2 fF on each plate against the 14 fF budget, even with the crossings shared in turn.
+     - ``TOP`` takes the left column in rows 0 to 3 and 12 to 15 and the right one in rows 4 to 11, which keeps every group's centroid and also cancels a gradient along the product of x and y. The plates cross twice, and Cp is 8.0 fF.
+     - ``top_parasitic``, ``ref_parasitic`` and ``plate_match``, met
+   * - D5
+     - The plan gives the cap array's dummy rows 60 um2, which is two rows of one unit's width. The array is two units wide, so its two dummy rows take 119 um2 at the 6.46 um row pitch.
+     - The column's sum grows by about 60 um2 and stays within the 2000 um2 row.
+     - ``area``, pending until the column exists
+   * - D6
+     - The plan's 14 fF budget for Cp leaves out the comparator. By hand, each input device of 4 um2 of gate at 8.3 fF/um2 adds about 22 fF to its plate in saturation, two thirds of its 33 fF of oxide. With the array's 8.0 fF, Cp would reach about 30 fF and the gain error about 10 % at cap low.
+     - The decision compares ``TOP`` with ``REF``, whose Cp is alike, so the gain error scales both sides and leaves the decisions. It stays a stretch row. The column will measure it, and a narrower input pair is the remedy if the row is wanted.
+     - ``gain_error``, stretch, with the column

@@ -67,4 +67,13 @@ passes check/centroid_device0_moved_inside centroid centroid_device0_moved_insid
 fails check/centroid_device0_moved centroid centroid_device0_moved \
     {"device D=REF G=REF centroid is 0.0067 um in x and 0.000 um in y off *"} {"device D=OUT *"}
 
+# MIM GROUPS
+passes check/centroid_base_mimarray centroid base_mimarray
+# The base array with unit u1_1 of group A raised 40 nm, its group's centroid 10 nm and each 5 nm off
+fails check/centroid_mim_unit_moved centroid mim_unit_moved {
+    "group A centroid is 0.000 um in x and 0.005 um in y off *"
+    "group B centroid is 0.000 um in x and -0.005 um in y off *"
+}
+# The same unit raised 35 nm, each group 4.4 nm off
+passes check/centroid_mim_unit_moved_inside centroid mim_unit_moved_inside
 puts done

@@ -46,6 +46,12 @@ passes check/grid_wire_clean grid grid_wire_clean
 fails check/grid_edges_apart grid grid_edges_apart {"metal1 rect 0.000 1.630 4.600 2.170 um: its edges at y 1.630 and 2.170 um are not centred on one met1 track *"}
 # Wires: both edges 0.13 um from the same track, as a via pad has them
 passes check/grid_wire_wide grid grid_wire_wide
+# Wires: a met4 jog one wire width tall from the track at 1.84 um to the one at 4.6 um, against met4's direction
+passes check/grid_jog grid grid_jog
+# Wires: the same jog with its right end one 5 nm step past the track's wire edge
+fails check/grid_jog_off grid grid_jog_off {"metal4 rect 1.690 2.000 4.755 2.300 um: right edge at x 4.755 um is not *"}
+# Wires: the same jog one 5 nm step taller than a wire, so a fat wire whose edges sit on two tracks
+fails check/grid_jog_thick grid grid_jog_thick {"metal4 rect 1.690 2.000 4.750 2.305 um: its edges at x 1.690 and 4.750 um are not centred *"}
 # Hierarchy: the base pair with one met1 track wire one 5 nm step up, placed in a parent
 fails check/grid_sub_parent_off grid grid_sub_parent_off {"subcell grid_sub_wire_off: metal1 rect 2.890 1.295 11.415 1.435 um: bottom edge *"}
 passes check/grid_sub_parent_clean grid grid_sub_parent_clean

@@ -39,4 +39,8 @@ fails check/dummies_empty_slot dummies dummies_empty_slot \
 
 # The base mirror with its diode r1_4_unit0 raised one step, as a narrower unit stands in its band
 passes check/dummies_raised_unit dummies dummies_raised_unit
+# MIM COLUMNS
+passes check/dummies_base_mimarray dummies base_mimarray
+# The base array without the top dummy of its left column
+fails check/dummies_mim_no_end_dummy dummies mim_no_end_dummy {"column at x 0.000 um: the top end is u3_0 (mim_unit) at y 25.840 um, not a dummy"}
 puts done

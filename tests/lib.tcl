@@ -2,7 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 lappend auto_path [file join $root lib]
 namespace eval stenmag {}
-foreach part {grid table leaf place ring route band build primitives block export} {
+foreach part {grid table leaf place ring route band build primitives block mimarray export} {
     source [file join $root lib stenmag $part.tcl]
 }
 

@@ -3,7 +3,7 @@
 
 namespace eval stenmag {
     variable tables [dict create \
-        device {nfet_01v8 pfet_01v8} \
+        device {nfet_01v8 pfet_01v8 cap_mim_m3_1} \
         pattern {ABAB ABBA cc} \
         ring {none p n}]
 }
@@ -40,8 +40,12 @@ proc stenmag::check_params {primitive cellname params} {
         set value [dict get $params $key]
         set allowed [dict get $tables $key]
         # A switch row is tied by its end taps; a ring round mixed n and p rows would tie only one of them.
-        if {$primitive eq "switch" && $key eq "ring"} {
+        # A MiM array sits on met3 and met4 and takes no ring.
+        if {$primitive in {switch mimarray} && $key eq "ring"} {
             set allowed none
+        }
+        if {$key eq "device"} {
+            set allowed [expr {$primitive eq "mimarray" ? {cap_mim_m3_1} : {nfet_01v8 pfet_01v8}}]
         }
         if {$value ni $allowed} {
             error "$who: $key '$value' is not one of [join $allowed {, }]"
@@ -62,6 +66,30 @@ proc stenmag::check_params {primitive cellname params} {
                 error "$who: $key '$value' is not a size above 0 and at most $high um"
             }
             db $value "$who: $key"
+        }
+    }
+    if {$primitive eq "mimarray"} {
+        foreach key {w l} {
+            if {abs([dict get $params $key] - 3.0) > 1e-9} {
+                error "$who: $key [dict get $params $key] um is not the 3.0 um that the leaf mim_unit is drawn at"
+            }
+        }
+        foreach key {rows columns} {
+            if {![whole [dict get $params $key] 1 64]} {
+                error "$who: $key '[dict get $params $key]' is not a whole number from 1 to 64"
+            }
+        }
+        set groups [dict get $params groups]
+        if {[catch {dict size $groups}] || [dict size $groups] == 0} {
+            error "$who: groups '$groups' is not a list of names and unit counts"
+        }
+        dict for {group count} $groups {
+            if {![regexp {^[A-Za-z]\w*$} $group] || ![whole $count 1 4096]} {
+                error "$who: groups '$groups' is not a list of names and unit counts"
+            }
+        }
+        if {![string is double -strict [dict get $params row_pitch]]} {
+            error "$who: row_pitch '[dict get $params row_pitch]' is not a size in um"
         }
     }
     if {"units" in $wanted} {
@@ -161,18 +189,24 @@ proc stenmag::read_subckt {path {wanted {}}} {
                 if {$name eq {}} {
                     error "stenmag: $path line $number: a device outside the subcircuit"
                 }
+                # Nets, then the model, then its parameters: four nets for a transistor, two for a MiM cap.
                 set fields [lrange $original 1 end]
-                set nets [lrange $fields 0 3]
-                set model [lindex $fields 4]
+                set first [lsearch -regexp $fields {=}]
+                if {$first < 0} {
+                    set first [llength $fields]
+                }
+                set nets [lrange $fields 0 $first-2]
+                set model [lindex $fields $first-1]
                 set sizes [dict create]
-                foreach pair [lrange $fields 5 end] {
+                foreach pair [lrange $fields $first end] {
                     if {![regexp {^(\w+)=(\S+)$} $pair -> key value]} {
                         error "stenmag: $path line $number: unreadable parameter '$pair'"
                     }
                     dict set sizes [string tolower $key] $value
                 }
-                if {[llength $nets] != 4 || $model eq {} || ![dict exists $sizes w] || ![dict exists $sizes l]} {
-                    error "stenmag: $path line $number: a device needs drain, gate, source, body, model, w and l"
+                set terminals [expr {[string match *cap_mim* $model] ? 2 : 4}]
+                if {[llength $nets] != $terminals || $model eq {} || ![dict exists $sizes w] || ![dict exists $sizes l]} {
+                    error "stenmag: $path line $number: [expr {$terminals == 2 ? {a MiM cap needs top and bottom plates} : {a device needs drain, gate, source, body}}], model, w and l"
                 }
                 if {[dict exists $sizes m] || [dict exists $sizes nf]} {
                     error "stenmag: $path line $number: write each finger as its own device, without m or nf"

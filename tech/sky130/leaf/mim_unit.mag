@@ -12,9 +12,9 @@ rect 432 108 488 164
 << mimcap >>
 rect 160 184 760 784
 << mimcapcontact >>
-rect 196 220 724 748
+rect 354 436 566 532
 << metal4 >>
-rect 176 200 744 768
+rect 338 420 582 548
 << labels >>
 rlabel metal2 460 136 460 136 0 B
 rlabel metal4 368 484 368 484 0 T

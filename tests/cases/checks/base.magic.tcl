@@ -67,6 +67,21 @@ set circuits {
             .ends
         }
     }
+    base_mimarray {
+        params {device cap_mim_m3_1 w 3.0 l 3.0 groups {A 4 B 4} rows 4 columns 2 placement cc row_pitch 6.46 dummies 1 ring none}
+        netlist {
+            .subckt base_mimarray TA TB A_R0 B_R0 A_R1 B_R1 A_R2 B_R2 A_R3 B_R3 VSS
+            XCA0 TA A_R0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCB0 TB B_R0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCA1 TA A_R1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCB1 TB B_R1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCA2 TA A_R2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCB2 TB B_R2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCA3 TA A_R3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            XCB3 TB B_R3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+            .ends
+        }
+    }
     base_break {
         params {wn 0.42 wp 0.42 l 0.15 dummies 1 ring none}
         netlist {
@@ -94,7 +109,7 @@ if {[catch {
         set fd [open $subckt w]
         puts $fd [string trim [join [lmap line [split [dict get $circuit netlist] \n] {string trim $line}] \n]]
         close $fd
-        set primitive [dict get {base_diffpair diffpair base_crosspair crosspair base_mirror mirror base_switch switch base_break switch} $cellname]
+        set primitive [dict get {base_diffpair diffpair base_crosspair crosspair base_mirror mirror base_switch switch base_break switch base_mimarray mimarray} $cellname]
         stenmag::primitive $primitive $cellname [dict get $circuit params] $subckt
         set fd [open [file join $root build mag $cellname.mag]]
         set text [read $fd]

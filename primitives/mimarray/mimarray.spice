@@ -1,0 +1,18 @@
+.subckt mimarray TA TB A_R0 B_R0 A_R1 B_R1 A_R2 B_R2 A_R3 B_R3 A_R4 B_R4 A_R5 B_R5 A_R6 B_R6 A_R7 B_R7 VSS
+XCA0 TA A_R0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB0 TB B_R0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA1 TA A_R1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB1 TB B_R1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA2 TA A_R2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB2 TB B_R2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA3 TA A_R3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB3 TB B_R3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA4 TA A_R4 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB4 TB B_R4 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA5 TA A_R5 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB5 TB B_R5 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA6 TA A_R6 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB6 TB B_R6 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCA7 TA A_R7 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XCB7 TB B_R7 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+.ends

@@ -1,0 +1,5 @@
+.subckt cap_array TOP TOP_R0 TOP_R1 VSS
+XU0 TOP TOP_R0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XU1 TOP TOP_R1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Cw0 TOP VSS 6.0.1f
+.ends

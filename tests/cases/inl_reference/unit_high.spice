@@ -1,0 +1,4 @@
+.subckt cap_array TOP TOP_R0 VSS
+XU0 TOP TOP_R0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Cw0 TOP VSS 23.48195575f
+.ends

@@ -1,10 +1,46 @@
 # 16-row CIM column
 
-Of the column's cells only the comparator, `strongarm`, is built so far, and `doc/strongarm.md` describes it. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
+Of the column's cells the comparator, `strongarm`, and the cap array, `cap_array`, are built so far. `doc/strongarm.md` describes the comparator, and the cap array is described below. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
 
 ## Design
 
 The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of their `TOP` and `REF` units, a StrongARM comparator decides `TOP` against `REF` on the rising edge of `EVAL`, and an SR latch holds `OUT`. The tail mirror's reference branch runs from `VDD` whenever `PD` is low, so the tail gate holds its bias between evaluations.
+
+## Cap array
+
+`cap_array` is a `mimarray` of 16 rows of two 3.0 um units at the column's 6.46 um row pitch, with a dummy row at each end. Row i holds `TOP` unit `TOP_R<i>` and the unit of its reference group, and reference group j takes rows j, 7 - j, 8 + j and 15 - j, two of them in each column. Each unit's bottom plate is a pin, which the row below will drive.
+
+| rows | `TOP` | `REF` |
+|---|---|---|
+| 0 to 3, 12 to 15 | left | right |
+| 4 to 11 | right | left |
+
+Every row holds one unit of each plate, so a gradient along y alone leaves `TOP` and `REF` equal, and each plate has eight units in each column, so a gradient along x alone does too. With the outer rows on one side and the inner rows on the other, a gradient along the product of x and y cancels as well, which the alternating map of the plan does not do. Each plate changes column in two gaps only, where the plan's map needs fifteen.
+
+### Results
+
+All figures come from `signoff run signoff/column16.toml` on the extracted array. The unit's own figures are those of `mimarray` in `doc/primitives.md`. The array has no supply, so a corner moves only the MiM caps, and the extracted wiring is the same at every corner.
+
+| row | figure | corner | result | bound |
+|---|---|---|---|---|
+| `top_parasitic` | Cp of `TOP` | all five | 8.01 fF | at most 14 fF |
+| `ref_parasitic` | Cp of `REF` | all five | 7.98 fF | at most 14 fF |
+| `plate_match` | `TOP` total against `REF` total | all five | 0.010 % to 0.014 % | within 0.5 % |
+| `inl_reference_match` | bench against `scripts/inl_reference.py` | tt | 0.0000 LSB | at most 0.1 LSB |
+
+`cap_transfer` drives the extracted array's bottom plates from ideal sources, 0 to 16 rows at once, and prints `V(TOP)` for each k. `scripts/inl_reference.py` reads the same extracted netlist and computes `V(TOP)` by charge conservation from the kit's unit model and the extracted capacitances. The two agree to within the 0.005 mV that ngspice prints. On the netlist of that run the script gives a full-scale `V(TOP)` of 1757.0 mV at tt, a gain error of -2.4 %, and an INL of the array alone of 0.008 LSB. At cap low and 1.98 V the gain error is -2.8 %. That leaves room within the 5 % of the `gain_error` row for the rows' wiring and switches, but not for the comparator's gate, as finding D6 of the design review shows.
+
+### Layouts tried
+
+We measured Cp and the plate match with `signoff sim` of the `cap_array` bench at tt on three layouts.
+
+| layout | Cp of `TOP` | Cp of `REF` | `TOP` against `REF` |
+|---|---|---|---|
+| plan's alternating map, `REF` always on the met3 crossing, met4 over the whole unit | 15.95 fF | 19.69 fF | -1.58 % |
+| plan's alternating map, crossings shared in turn, met4 on the track and contact only | 15.16 fF | 15.28 fF | -0.06 % |
+| the map above, crossings shared in turn, met4 on the track and contact only | 8.01 fF | 7.98 fF | 0.012 % |
+
+In the alternating map the two plates cross in each of the fifteen gaps, and each crossing couples about 0.6 fF of `TOP` to `REF`. The map above keeps two crossings and meets the 14 fF rows with room for the row's wiring.
 
 ## Tail mirror at rest
 

@@ -20,20 +20,26 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `switch_n`, `switch_p` | one finger at one contacted-poly pitch (0.46 um), its contacts on the leaf edges so that neighbours share diffusion, its gate contact off the diffusion on the left column; placed flipped in turn, so that gate contacts fall above and below the diffusion; L stays 0.15 um |
 | `tap_p`, `tap_n` | body tap at each end of a matched row |
 | `tap_p_step`, `tap_n_step` | one-step body tap at the start of a switch row |
+| `mim_unit` | one cap_mim_m3_1 of 3.0 um x 3.0 um on a 4.6 um x 5.1 um outline, its met3 bottom plate brought down by a via2 to a met2 pin `B`, its top plate up to met4 `T` through a 1.06 um x 0.48 um contact at its centre, with the capm.11 space to foreign met3 kept inside the outline |
+| `mim_dummy` | the unit with its plates joined by a via3, so that its one port `T` ties both |
 | `ring_p`, `ring_n` with their corners and ties | guard-ring tiles of one grid step, and tie tiles of one step by two that carry the mcon to a body track |
 
 ## Parameters
 
 | key | values | primitives |
 |---|---|---|
-| `device` | `nfet_01v8`, `pfet_01v8` | all but switch |
+| `device` | `nfet_01v8`, `pfet_01v8`; `cap_mim_m3_1` for mimarray | all but switch |
 | `w`, `l` | um, above 0, at most 20 (w) and 8 (l), on the 5 nm grid; w may give one size for each device of a two-device primitive | all but switch |
 | `wn`, `wp`, `l` | n and p finger widths and the common length of a switch | switch |
 | `units` | 1 to 64, one count or one for each device | all but switch |
 | `fingers` | even, 2 to 8, per unit | diffpair, mirror, cascode, crosspair, decap |
 | `pattern` | `ABBA` (one row), `ABAB` (two rows, the second reversed), `cc` (ABBA over BAAB) | diffpair, mirror, cascode, crosspair |
 | `dummies` | 1 to 4 dummy units at each row end, or for a switch the off fingers that the subcircuit lists at each row end | all but dummy |
-| `ring` | `none`, `p` (nfet), `n` (pfet); switch takes `none` only | all |
+| `ring` | `none`, `p` (nfet), `n` (pfet); switch and mimarray take `none` only | all |
+| `groups` | group names with their unit counts | mimarray |
+| `rows`, `columns` | 1 to 64 | mimarray |
+| `placement` | `cc` (two groups in a checkerboard), or a map: rows bottom to top, each a list of group names by column | mimarray |
+| `row_pitch` | um, whole placement steps, at least the unit's 5.1 um | mimarray |
 
 A wrong key, a missing key or a value outside its table is refused with one error that names the primitive and the cell, and nothing is written for that cell.
 
@@ -53,6 +59,7 @@ The sources are in `primitives/NAME/`, and `doc/diffpair.md` covers the two pair
 | `rowdrive` | the column row's two drivers, `IN EN W WB TH THB BP BPR VDD VSS` | wn 0.42, wp 0.84, L 0.15, 1 dummy finger, ring none | 5.06 um x 8.84 um |
 | `dummy` | four dummy leaves, `VSS` | nfet, W 0.5 L 0.5, ring none | 12.88 um x 2.38 um |
 | `decap` | MOS capacitor, `VDD VSS` | nfet, W 1.0 L 1.0, 4 units of 2 fingers, ring none | 23.92 um x 2.72 um |
+| `mimarray` | two groups of 8 unit caps, `TA TB A_R0 ... B_R7 VSS` | 3.0 um units, 8 rows of 2 columns, `cc`, row pitch 6.46 um, 1 dummy row at each end | 9.20 um x 63.24 um |
 
 A switch row keeps the subcircuit's order of fingers. A finger shares diffusion with the one before it when the two have a net in common, and otherwise the row leaves two free steps. The first and last fingers of each row are off devices listed in the subcircuit, gate and outer diffusion on the body, so that a row that ends on a signal net never joins it to the body (finding 12 of the design review). In the switch the n row reads VSS, IN, X, EN, OUT. The `rowdrive` rows both start and end on the buffer output `INB`, so that its end fingers are of the kind the finding is about. Each row's flips start either way, and the package lays out every choice and keeps the smallest cell.
 
@@ -64,10 +71,10 @@ All figures come from `signoff run signoff/primitives.toml`, on layouts extracte
 
 | cell | check or row | result | bound |
 |---|---|---|---|
-| all ten | DRC (KLayout deck and Magic full rules), LVS with device sizes, LEF | pass | |
+| all eleven | DRC (KLayout deck and Magic full rules), LVS with device sizes, LEF | pass | |
 | all but `dummy` | PEX | pass | |
 | `dummy` | PEX | fails, listed in `signoff/pending` | |
-| all ten | area goal, the dense rows' area plus 5 % | pass | see the density table |
+| all eleven | area goal, the area of the dense rows, or of `mimarray`, plus 5 % | pass | see the density table |
 | `diffpair` | systematic offset | -0.009 uV at ss_hot, the worst | within 1 mV |
 | `diffpair` | random offset, mean minus and plus 3 sigma of 100 samples at tt | -21.5 mV and 20.6 mV, listed in `signoff/pending` | within 20 mV |
 | `diffpair_w1` | systematic offset | -1.00 uV at ff_hot, the worst | within 1 mV |
@@ -77,6 +84,8 @@ All figures come from `signoff run signoff/primitives.toml`, on layouts extracte
 | `decap` | capacitance at 1 MHz | 68.4 fF at ss_hot, the lowest, to 70.1 fF | at least 60 fF |
 | `switch` | path resistance pulling up, output at VDD/2 | 27.0 kOhm at ss_cold, the worst | at most 30 kOhm |
 | `switch` | path resistance pulling down | 16.5 kOhm at ss_hot, the worst | at most 30 kOhm |
+| `mimarray` | capacitance of one unit between its plates, tt only | 20.31 fF | 19.25 fF to 20.44 fF |
+| `mimarray` | the same unit at cap high and cap low, printed as a stretch row | 23.94 fF and 17.07 fF, 2.0 % and 2.8 % above the model's 23.48 fF and 16.61 fF | |
 
 The dummy row has a single net, its body, which is also the substrate. Its wiring capacitance is therefore 0 fF, and the pex check of `signoff` fails it. `tests/extracted.test.tcl` reads the build's own extraction of the row in its place and finds four dummy leaves of two fingers with every terminal on `VSS`.
 
@@ -120,13 +129,13 @@ The matched primitives stay at 2.5 to 3.6 times the ringed generator. Their unit
 
 ## Layout checks
 
-`make check` runs four checks of our own on every reference instance, and all ten pass. Each check reads the saved .mag files in plain Tcl as Magic reads them. Layer aliases come from the kit's Magic technology file, nothing after the end marker counts, and a use line's folder says which file a subcell is. The checks go through the whole hierarchy, so a block's check covers its primitives.
+`make check` runs four checks of our own on every reference instance and block, and all pass. Each check reads the saved .mag files in plain Tcl as Magic reads them. Layer aliases come from the kit's Magic technology file, nothing after the end marker counts, and a use line's folder says which file a subcell is. The checks go through the whole hierarchy, so a block's check covers its primitives.
 
 | check | holds |
 |---|---|
 | `grid` | every instance origin and outline corner on the placement grid, every outline a whole number of steps, every coordinate on the 5 nm grid, and in every routed cell each wire centred on its track and each via on a crossing of its two layers' tracks |
-| `centroid` | units found by their gate area and by the nets their D and G ports reach, each device's gate-area centroid within 5 nm of the centroid of all matched gate area, and a matched list of two or more devices that the units form |
-| `dummies` | the leaf beside each end device of a row is a dummy of the row's device type that abuts it, and the units of a row abut each other |
+| `centroid` | units found by their gate area and by the nets their D and G ports reach, each device's gate-area centroid within 5 nm of the centroid of all matched gate area, and a matched list of two or more devices that the units form; in a MiM array, each group's plate-area centroid within 5 nm of all units', the group read from the pin that its bottom plate reaches |
+| `dummies` | the leaf beside each end device of a row is a dummy of the row's device type that abuts it, and the units of a row abut each other; in a MiM array, a dummy unit at both ends of every column, at one row pitch |
 | `rings` | the `stenmag_ring` property, and for p or n a closed loop of the ring's own tap diffusion round every device, with only nfets inside a p ring and pfets inside an n ring, tied from the ring's contacts to the body net's port (`VSS` for p, `VDD` for n) and to a row-end tap |
 
 The ring's side columns hold tie tiles, two steps tall, where the body tracks cross the ring. Their mcon sits at the centre of the ring column, half a step off the li1 tracks, so it is drawn in the leaf and the routing keeps every via on a crossing.
@@ -135,7 +144,17 @@ The primitives run plants four faults in a copy of the project and catches all f
 
 ## Hand checks
 
-We compared two figures with a hand calculation. The decap's gate oxide of 8 um2 at the model's 4.148 nm and a relative permittivity of 3.9 gives 66.6 fF, and the extracted cell gives 70.5 fF at tt, the rest being overlap and wiring. The mirror's unit ratio of 4 sits within 1.1 % of every corner's figure.
+We compared three figures with a hand calculation. The decap's gate oxide of 8 um2 at the model's 4.148 nm and a relative permittivity of 3.9 gives 66.6 fF, and the extracted cell gives 70.5 fF at tt, the rest being overlap and wiring. The mirror's unit ratio of 4 sits within 1.1 % of every corner's figure. The kit's MiM model gives a 3.0 um unit ca (w + dw) (l + dw), 2.00 fF/um2 x 3.15 um x 3.15 um = 19.85 fF nominal, and the extracted unit reads 20.31 fF at tt, the rest being its met4 over its met3.
+
+## MiM arrays
+
+`stenmag::mimarray` places unit caps in rows and columns by its map, with a row of `mim_dummy` units closing both ends of every column. Each unit's bottom plate is a pin named by its group and row, such as `REF2_R5`, since units that share a top plate cannot be told apart by their nets, and the map goes into the cell as `stenmag_groups`. A map whose groups do not all centre on the array is refused.
+
+Each top-plate net climbs on its own met4 track from unit to unit, one a row, over its own units only. Where it changes column between two rows it jogs across the gap. Where two nets cross in a gap, one jogs on met4 and the other on met3, on the lowest met3 track that keeps capm.11's 1.34 um from both rows' caps, which a row pitch of 6.46 um leaves room for. The met3 crossing goes to each net in turn, so that both plates carry the same wiring. The dummies of each dummy row share a met4 strap, their piece of `VSS`, and the level above joins the pieces.
+
+The unit keeps its met4 to the track and a patch over its top-plate contact. Magic's sky130A extraction puts the MiM top plate on a plane of its own, so it counts met4 over a unit as coupling to the unit's met3 plate, which the top plate shields in silicon. In `signoff sim` of the `cap_value` bench at tt, the extracted unit read 20.76 fF, 4.6 % above the kit's 19.85 fF, with met4 over the whole plate, and reads 20.31 fF, 2.3 % above, with the track and patch alone.
+
+The column's `cap_array` is a MiM array of 16 rows, described in `doc/column16.md`.
 
 ## Blocks
 

@@ -15,7 +15,7 @@ The `strongarm` cell decides the column's `TOP` node against its `REF` node on t
 | tail reference, in series, gated by `PD` | `sa_switch`, p row | 6 | 0.42/0.15 |
 | SR latch of two NAND2 | `sa_latch`, `switch` | 4 n and 4 p | 0.42/0.15 |
 
-The mirror takes one W for each device, so that the tail carries 31 times the reference current in one row of five units. The output units are 3.4 um wider than the diode, two placement steps, so the diode rises by one step and all gates centre on one line. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold after extraction. Each switch row also holds its off end fingers, which the table leaves out.
+The mirror takes one W for each device, so that the tail carries 31 times the reference current in one row of five units. The output units are 3.4 um wider than the diode's, ten placement steps, so the diode rises by five steps and all gates centre on one line. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold after extraction. Each switch row also holds its off end fingers, which the table leaves out.
 
 ## Ports
 
@@ -88,7 +88,7 @@ From `signoff run signoff/column16.toml` on the extracted layout, each row at it
 | `standby_current` (nA) | stretch | 0.125 | | | 25.3 |
 | `strongarm.area_um2` | goal, at most 300 | 752.9 | | | |
 
-Every row is met but the area goal, which stands in `signoff/pending`. The `offset_double_w` fault, the input device drawn at double W, moves the offset to -59.6 mV at ff_hot and fails the `offset` row.
+Every row is met but the area goal, which stands in `signoff/pending`. The `offset_double_w` fault draws the `INP` device at 4.04 um, double W rounded up to a width whose gates the dense row can centre on the other device's. It moves the offset to -58.1 mV at ff_hot and fails the `offset` row.
 
 - The offset carries a systematic part of -4 mV at m = 2 and -8 mV at m = 3 at tt (see the statistics below), which the schematic does not show. The router lays the two nets of each differential pair apart, and the extraction gives `INN` 1.48 fF to `XP` against 0.17 fF from `INP` to `XN`, and `P` 1.1 fF more than `Q`. Routing the pairs alike would take the mean back to the schematic's.
 - Under mismatch the delay at ss_cold spreads to 2.10 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.93 ns.

@@ -161,7 +161,7 @@ Found in design
      - ``strongarm.area_um2`` goal, pending; ``comparator_energy``, stretch
    * - D4
      - The plan's cap array puts ``TOP`` on the left in even rows and on the right in odd rows. Its two plates then cross in all fifteen gaps, and the extracted array gives a Cp of 15.2 fF on each plate against the 14 fF budget, even with the crossings shared in turn.
-     - ``TOP`` takes the left column in rows 0 to 3 and 12 to 15 and the right one in rows 4 to 11, which keeps every group's centroid and also cancels a gradient along the product of x and y. The plates cross twice, and Cp is 8.0 fF.
+     - ``TOP`` takes the left column in rows 0 to 3 and 12 to 15 and the right one in rows 4 to 11, which keeps every group's centroid and also cancels a gradient along the product of x and y. The plates cross twice, and Cp is 8.0 fF. Rows 4 to 11 of the column will take the mirrored ``cim_row`` in place of the odd rows.
      - ``top_parasitic``, ``ref_parasitic`` and ``plate_match``, met
    * - D5
      - The plan gives the cap array's dummy rows 60 um2, which is two rows of one unit's width. The array is two units wide, so its two dummy rows take 119 um2 at the 6.46 um row pitch.

@@ -748,13 +748,7 @@ proc stenmag::block {cellname rows nets ports} {
 }
 
 proc stenmag::draw_block {cellname plan} {
-    # Load would read an earlier build from the search path and draw over it, so that build goes first.
-    if {[lsearch -exact [cellname list allcells] $cellname] >= 0} {
-        cellname delete $cellname
-    }
-    file delete [file join $stenmag::build mag $cellname.mag]
-    load $cellname -silent
-    route_reset
+    fresh_cell $cellname
 
     foreach placed [dict get $plan cells] {
         lassign $placed instance cell x y

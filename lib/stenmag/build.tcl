@@ -272,8 +272,8 @@ proc stenmag::draw_bands {primitive cellname params bands ports matched roles pr
     return [draw_layout $primitive $cellname $plan $properties]
 }
 
-# Paint a plan of band_layout as the cell cellname and save it. Returns the pin list.
-proc stenmag::draw_layout {primitive cellname plan properties} {
+# Open cellname empty for drawing
+proc stenmag::fresh_cell {cellname} {
     # Load would read an earlier build from the search path and draw over it, so that build goes first.
     if {[lsearch -exact [cellname list allcells] $cellname] >= 0} {
         cellname delete $cellname
@@ -281,6 +281,11 @@ proc stenmag::draw_layout {primitive cellname plan properties} {
     file delete [file join $stenmag::build mag $cellname.mag]
     load $cellname -silent
     route_reset
+}
+
+# Paint a plan of band_layout as the cell cellname and save it. Returns the pin list.
+proc stenmag::draw_layout {primitive cellname plan properties} {
+    fresh_cell $cellname
 
     foreach leaf [dict get $plan leaves] {
         lassign $leaf name instance x y flip

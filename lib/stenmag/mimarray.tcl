@@ -237,12 +237,7 @@ proc stenmag::mim_layout {who params units} {
 
 # DRAWING (Magic)
 proc stenmag::draw_mim {cellname plan properties} {
-    if {[lsearch -exact [cellname list allcells] $cellname] >= 0} {
-        cellname delete $cellname
-    }
-    file delete [file join $stenmag::build mag $cellname.mag]
-    load $cellname -silent
-    route_reset
+    fresh_cell $cellname
     foreach leaf [dict get $plan leaves] {
         lassign $leaf name instance x y
         place_cell $name $instance $x $y

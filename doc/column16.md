@@ -8,7 +8,7 @@ The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of 
 
 ## Cap array
 
-`cap_array` is a `mimarray` of 16 rows of two 3.0 um units at the column's 6.46 um row pitch, with a dummy row at each end. Row i holds `TOP` unit `TOP_R<i>` and the unit of its reference group, and reference group j takes rows j, 7 - j, 8 + j and 15 - j, two of them in each column. Each unit's bottom plate is a pin, which the row below will drive.
+`cap_array` is a `mimarray` of 16 rows of two 3.0 um units at the column's 6.46 um row pitch, with a dummy row at each end. Row i holds `TOP` unit `TOP_R<i>` and the unit of its reference group, and reference group j takes rows j, 7 - j, 8 + j and 15 - j, two of them in each column. Each unit's bottom plate is a pin, which the row below will drive. The plan mirrors the odd rows, and with this map rows 4 to 11 take the mirrored row instead.
 
 | rows | `TOP` | `REF` |
 |---|---|---|

@@ -1,8 +1,8 @@
 .subckt latch6t WWL WBL WBLB W WB VDD VSS
-XNA1 WBL WWL W VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XND1 W WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XND2 WB W VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNA2 WB WWL WBLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNA1 WBL WWL W VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+XND1 W WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XND2 WB W VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNA2 WB WWL WBLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XPU1 W WB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPU2 WB W VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

@@ -172,16 +172,7 @@ proc stenmag::fill_track {candidates below step} {
     set points {}
     foreach segment $candidates {
         set fits [expr {$reach eq {} || [dict get $segment lo] >= $reach + $step}]
-        if {$fits} {
-            foreach a [dict get $segment points] {
-                foreach b $below {
-                    if {abs($a - $b) <= $step} {
-                        set fits 0
-                    }
-                }
-            }
-        }
-        if {$fits} {
+        if {$fits && ![clash [dict get $segment points] $below $step]} {
             lappend taken [dict get $segment net]
             set reach [dict get $segment hi]
             lappend points {*}[dict get $segment points]

@@ -224,8 +224,18 @@ proc stenmag::switch_chain {fingers} {
     set segments {}
     set segment {}
     set right {}
-    foreach finger $fingers next [lrange $fingers 1 end] {
+    foreach finger $fingers next [lrange $fingers 1 end] after [lrange $fingers 2 end] {
         lassign $finger name drain gate source
+        # Where the next finger holds both nets, the one after it tells which of them the next finger
+        # passes on, and the chain meets the next finger on the other.
+        set ahead [list [lindex $next 1] [lindex $next 3]]
+        set onward [list [lindex $after 1] [lindex $after 3]]
+        if {$drain in $ahead && $source in $ahead && $drain ne $source} {
+            set passed [lmap net $ahead {expr {$net in $onward ? $net : [continue]}}]
+            if {[llength $passed] == 1} {
+                set ahead [lsearch -all -inline -not -exact $ahead [lindex $passed 0]]
+            }
+        }
         if {$segment ne {} && $right eq $drain} {
             set left $drain
             set right $source
@@ -237,7 +247,6 @@ proc stenmag::switch_chain {fingers} {
                 lappend segments $segment
                 set segment {}
             }
-            set ahead [list [lindex $next 1] [lindex $next 3]]
             if {$drain in $ahead && $source ni $ahead} {
                 set left $source
                 set right $drain

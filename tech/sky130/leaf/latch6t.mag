@@ -85,11 +85,9 @@ rect 351 885 385 1309
 rlabel locali 184 204 184 204 0 WWL
 rlabel locali 552 204 552 204 0 WWL
 rlabel locali 184 476 184 476 0 WBL
-rlabel locali 552 476 552 476 0 WBLB
-rlabel locali 276 136 276 136 0 W
-rlabel locali 276 680 276 680 0 W
+rlabel locali 552 408 552 408 0 WBLB
+rlabel locali 276 748 276 748 0 W
 rlabel locali 460 544 460 544 0 WB
-rlabel locali 460 1156 460 1156 0 WB
 rlabel locali 368 0 368 0 0 VSS
 rlabel locali 368 1292 368 1292 0 VDD
 << properties >>

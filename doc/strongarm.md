@@ -91,7 +91,7 @@ From `signoff run signoff/column16.toml` on the extracted layout, each row at it
 Every row is met but the area goal, which stands in `signoff/pending`. The `offset_double_w` fault draws the `INP` device at 4.04 um, double W rounded up to a width whose gates the dense row can centre on the other device's. It moves the offset to -58.1 mV at ff_hot and fails the `offset` row.
 
 - The offset carries a systematic part of -4 mV at m = 2 and -8 mV at m = 3 at tt (see the statistics below), which the schematic does not show. The router lays the two nets of each differential pair apart, and the extraction gives `INN` 1.48 fF to `XP` against 0.17 fF from `INP` to `XN`, and `P` 1.1 fF more than `Q`. Routing the pairs alike would take the mean back to the schematic's.
-- Under mismatch the delay at ss_cold spreads to 2.10 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.93 ns.
+- Under mismatch the delay at ss_cold spreads to 2.04 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.93 ns.
 - On the extracted layout the cycle takes 510 fJ at tt against 351 fJ on the schematic, the difference being the wiring of `XN`, `XP`, `P` and `Q`, 11 fF to 19 fF each.
 
 ## Energy
@@ -115,19 +115,19 @@ The sum is 189.2 fC, or 340.6 fJ at 1.8 V, 2.3 % below the simulated share. The 
 
 <!-- comparator-stats: from here to the closing mark, written by make comparator-stats -->
 Seeds 1 to 60 at tt and ss_cold, on the extracted netlist,
-from `make comparator-stats` (30 min with 4 runs at a time).
+from `make comparator-stats` (29 min with 4 runs at a time).
 
 | figure | corner | mean | sigma | least | greatest |
 |---|---|---|---|---|---|
-| offset at m = 2 (mV) | tt | -4.43 | 3.17 | -13.62 | 0.73 |
-| offset at m = 2 (mV) | ss_cold | -3.04 | 3.19 | -12.74 | 2.20 |
-| offset at m = 3 (mV) | tt | -8.22 | 5.00 | -22.12 | 2.20 |
-| offset at m = 3 (mV) | ss_cold | -4.77 | 4.30 | -18.02 | 4.54 |
-| delay (ns) | tt | 0.890 | 0.016 | 0.857 | 0.935 |
-| delay (ns) | ss_cold | 1.932 | 0.053 | 1.834 | 2.097 |
+| offset at m = 2 (mV) | tt | -4.47 | 3.54 | -11.57 | 2.20 |
+| offset at m = 2 (mV) | ss_cold | -3.05 | 3.56 | -10.69 | 4.25 |
+| offset at m = 3 (mV) | tt | -8.09 | 5.41 | -19.48 | 2.20 |
+| offset at m = 3 (mV) | ss_cold | -4.68 | 4.68 | -13.92 | 3.37 |
+| delay (ns) | tt | 0.891 | 0.014 | 0.864 | 0.925 |
+| delay (ns) | ss_cold | 1.932 | 0.046 | 1.841 | 2.042 |
 
 The sign-off draws seeds 1 to 30, so its sigma at tt comes from the same runs.
 
-- offset at m = 2: 3.35 mV over seeds 1 to 30 against 3.17 mV over all 60, within the sampling spread.
-- offset at m = 3: 5.05 mV over seeds 1 to 30 against 5.00 mV over all 60, within the sampling spread.
+- offset at m = 2: 3.57 mV over seeds 1 to 30 against 3.54 mV over all 60, within the sampling spread.
+- offset at m = 3: 5.72 mV over seeds 1 to 30 against 5.41 mV over all 60, within the sampling spread.
 <!-- comparator-stats end -->

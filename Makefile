@@ -10,7 +10,7 @@ REFERENCES = diffpair:diffpair diffpair_w1:diffpair mirror:mirror cascode:cascod
 	switch:switch rowdrive:switch dummy:dummy decap:decap mimarray:mimarray
 CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
 # Blocks as folder/cell under blocks/, each with its generator script and schematic
-BLOCKS = column16/strongarm column16/cap_array column16/cim_row
+BLOCKS = column16/strongarm column16/cap_array column16/cim_row column16/cim_row_mirror
 BLOCK_CELLS = $(notdir $(BLOCKS))
 block_of = $(filter %/$(1),$(BLOCKS))
 primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))
@@ -55,15 +55,17 @@ $(foreach cell,$(BLOCK_CELLS),build/views/$(cell)): build/views/%: blocks/$$(cal
 unit: views
 	@TIMEFORMAT='step unit tests: %0R s'; time bash tests/run
 
+ROW_CELLS = cim_row cim_row_mirror
 # The dummies check finds a switch row's off end fingers through the taps of the same primitive, and the
-# row cell's taps sit in its latch leaf. Its result on cim_row is printed and stays open in signoff/pending.
+# row cells' taps sit in their latch leaf. Its result on them is printed and stays open in signoff/pending.
 check: views
 	@TIMEFORMAT='step layout checks: %0R s'; time { status=0; \
 		for check in grid centroid dummies rings; do \
 			cells="$(foreach cell,$(CELLS) $(BLOCK_CELLS),build/mag/$(cell).mag)"; \
-			[ $$check = dummies ] && cells="$(foreach cell,$(filter-out cim_row,$(CELLS) $(BLOCK_CELLS)),build/mag/$(cell).mag)"; \
+			[ $$check = dummies ] && cells="$(foreach cell,$(filter-out $(ROW_CELLS),$(CELLS) $(BLOCK_CELLS)),build/mag/$(cell).mag)"; \
 			tclsh checks/$$check.tcl $$cells || status=1; done; \
-		tclsh checks/dummies.tcl build/mag/cim_row.mag || echo "dummies: cim_row stays open in signoff/pending"; \
+		tclsh checks/dummies.tcl $(foreach cell,$(ROW_CELLS),build/mag/$(cell).mag) \
+			|| echo "dummies: $(ROW_CELLS) stay open in signoff/pending"; \
 		exit $$status; }
 
 signoff: views

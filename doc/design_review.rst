@@ -27,7 +27,7 @@ Plan review
      - high
      - The ``switch`` primitive shares diffusion within one row, with dummies and taps at the row ends only. A ``cim_row`` fits under its two MiM units at a 4.48 um pitch.
      - ``cim_row.area_um2`` at its first sign-off, then the locked ``area`` row. The ``switch`` reference shares diffusion along each row at one finger a contacted-poly pitch, and ``rowdrive``, the row's two drivers, takes 44.7 um2 against the 48 um2 that the row's budget leaves it, held by its area goal.
-     - switch and rowdrive yes, cim_row not yet
+     - yes, ``cim_row`` at a 9.2 um by 6.46 um pitch
    * - 3
      - The reference gate pair had no complement of ``TH``, so half of it floated, and LVS passed it.
      - high
@@ -92,6 +92,13 @@ The plan's second round of review found three faults in the changed plan. We ent
      - Fix
      - Test or run that covers it
      - Exists
+   * - 11
+     - On a 0.46 um by 0.34 um grid, the plan's row of 8.96 um by 6.7 um is 19.48 by 19.71 steps and its MiM pitch 9.74 steps, so the grid check fails at every row above row 0 and a mirrored row moves its pins off their tracks. 8.96 um by 6.7 um is also 60.03 um2, over the row's own 60 um2.
+     - high
+     - The row is 20 by 19 steps, 9.2 um by 6.46 um, and the MiM units sit 4.6 um apart in x and one row pitch apart in y.
+     - The ``grid`` check passes on ``cim_row`` and ``cap_array`` in every CI run, and ``cim_row`` passes DRC, LVS, PEX and LEF at 9.2 um by 6.46 um. The ``cim_row.area_um2`` goal reads the drawn extent with the shared half rails, 62.4 um2, and stays pending. The mirrored row is not routed yet.
+     - row and array yes, mirrored row not yet
+
    * - 12
      - A body-tied one-finger dummy at the end of a shared-diffusion row shorts the row's end net to the body. In the row driver the end nets are buffer outputs.
      - high
@@ -171,3 +178,7 @@ Found in design
      - The plan's 14 fF budget for Cp leaves out the comparator. By hand, each input device of 4 um2 of gate at 8.3 fF/um2 adds about 22 fF to its plate in saturation, two thirds of its 33 fF of oxide. With the array's 8.0 fF, Cp would reach about 30 fF and the gain error about 10 % at cap low.
      - The decision compares ``TOP`` with ``REF``, whose Cp is alike, so the gain error scales both sides and leaves the decisions. It stays a stretch row. The column will measure it, and a narrower input pair is the remedy if the row is wanted.
      - ``gain_error``, stretch, with the column
+   * - D7
+     - The plan buffers ``IN`` with one inverter in the row. Its output falls when ``IN`` rises, so the plate of a row with ``W`` = 1 falls by ``VDD`` at the wordline edge and ``TOP`` goes below ``VSS``.
+     - ``cim_row`` buffers ``IN`` and ``EN`` with two inverters each, which adds two fingers to each diffusion row. The row still fits 20 steps, since the latch leaf carries the row's taps.
+     - ``drive_settle`` on the extracted row

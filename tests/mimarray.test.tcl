@@ -14,6 +14,16 @@ refuses params/mimarray_device "mimarray m: device 'nfet_01v8' is not one of cap
 refuses params/mimarray_groups "mimarray m: groups 'A 8 B' is not a list of names and unit counts" {
     stenmag::check_params mimarray m [dict merge $reference {groups {A 8 B}}]
 }
+refuses params/mimarray_pads_step "mimarray m: pads is not centre or 8 rows of 2 pad columns from 5, 3" {
+    stenmag::check_params mimarray m [dict merge $reference [list pads [concat [lrepeat 7 {5 5}] {{5 4}}]]]
+}
+refuses params/mimarray_pads_rows "mimarray m: pads is not centre or 8 rows of 2 pad columns from 5, 3" {
+    stenmag::check_params mimarray m [dict merge $reference [list pads [lrepeat 7 {5 3}]]]
+}
+refuses params/mimarray_pads_word "mimarray m: pads is not centre or 8 rows of 2 pad columns from 5, 3" {
+    stenmag::check_params mimarray m [dict merge $reference {pads middle}]
+}
+gives params/mimarray_pads_map ok {stenmag::check_params mimarray m [dict merge $reference [list pads [lrepeat 8 {5 3}]]]; set ok ok}
 refuses params/diffpair_mim_device "diffpair d: device 'cap_mim_m3_1' is not one of nfet_01v8, pfet_01v8" {
     stenmag::check_params diffpair d [dict merge [source [file join $root primitives diffpair diffpair.params.tcl]] {device cap_mim_m3_1}]
 }
@@ -65,4 +75,8 @@ refuses layout/pitch "m: row_pitch 4.76 um is not whole placement steps of at le
 set plan [stenmag::mim_layout m $small [stenmag::mim_units $map $caps m]]
 gives layout/one_crossing 1 {llength [dict get $plan met3]}
 gives layout/crossing_vias 2 {llength [dict get $plan via3]}
+# A unit whose pad stands three steps in takes the leaf drawn that way, and its pin moves with the pad.
+set moved [stenmag::mim_layout m [dict merge $small {pads {{5 3} {3 5}}}] [stenmag::mim_units $map $caps m]]
+gives layout/pad_leaves {mim_unit mim_unit_c3 mim_unit mim_unit_c3} {lmap leaf [lrange [dict get $moved leaves] 0 3] {lindex $leaf 0}}
+gives layout/pad_labels {460 1196 1380 276} {lmap label [lrange [dict get $moved labels] 0 3] {lindex $label 2}}
 puts done

@@ -22,6 +22,9 @@ set map {
     {TOP REF1}
     {TOP REF0}
 }
+# Each unit's bottom plate reaches down to its row's strap for that plate. The mirrored row carries BP on
+# the column three steps into the right unit, and the plain row both plates on the units' centre columns.
+set pads [lmap row $map {expr {[lindex $row 1] eq "TOP" ? {5 3} : {5 5}}}]
 set params [dict create device cap_mim_m3_1 w 3.0 l 3.0 groups {TOP 16 REF0 4 REF1 4 REF2 4 REF3 4} \
-                rows 16 columns 2 placement $map row_pitch 6.46 dummies 1 ring none]
+                rows 16 columns 2 placement $map pads $pads row_pitch 6.46 dummies 1 ring none]
 stenmag::mimarray cap_array $params [list [file join $folder cap_array.spice] cap_array]

@@ -1,6 +1,10 @@
 set folder [file dirname [info script]]
 set schematic [file join $folder cim_row.spice]
-set who "cim_row"
+if {![info exists variant]} {
+    set variant plain
+}
+set cellname [expr {$variant eq "mirror" ? "cim_row_mirror" : "cim_row"}]
+set who $cellname
 set px [stenmag::pitch x]
 set py [stenmag::pitch y]
 
@@ -81,7 +85,6 @@ set met1 {
     {10 10 11}
     {8 5 13} {16 11 12}
     {11 3 13} {11 14 15}
-    {13 5 13}
     {9 7 15} {18 7 14}
     {16 0 10}
     {3 0 6}
@@ -101,7 +104,7 @@ set via1 {
     {10 2} {10 16}
     {11 8} {11 16}
     {12 2} {12 11}
-    {13 2} {13 13} {13 16} {5 13}
+    {13 2} {13 16} {5 13}
     {15 2} {15 16}
     {14 2} {14 11}
     {7 9} {7 18}
@@ -109,13 +112,27 @@ set via1 {
     {17 8}
     {2 7} {6 6}
 }
+# The plain row sits under a TOP unit on the left, whose pad is on column 5, and a REF unit on the right,
+# whose pad is on column 15, the BPR strap's. The mirrored row sits under REF on the left and TOP on the
+# right, whose pad the array puts on column 13, the BP strap's. The plate that meets no pad of its own
+# crosses to column 5 on track 13.
+if {$variant eq "mirror"} {
+    lappend met1 {13 5 15}
+    lappend via1 {15 13}
+    set pads {BP 13 BPR 5}
+} else {
+    lappend met1 {13 5 13}
+    lappend via1 {13 13}
+    set pads {BP 5 BPR 15}
+}
+
 # Lines that cross the row full height on met2, as column and net
 set lines {2 WBL 6 WBLB 17 EN 7 TH 14 THB}
 
 # DRIVER CELL
 # The two rows stand in a switch primitive of their own, so that the layout checks judge them as one.
 set origin [expr {$driver_column * $px}]
-stenmag::fresh_cell cim_drive
+stenmag::fresh_cell ${cellname}_drive
 set row 0
 foreach band $bands {
     lassign $band type placed contacts y
@@ -138,13 +155,13 @@ property stenmag_matched {}
 property stenmag_ring none
 stenmag::set_bbox [list 0 0 [expr {($columns - $driver_column) * $px}] [expr {$tracks * $py}]]
 select clear
-stenmag::save_cell cim_drive
+stenmag::save_cell ${cellname}_drive
 
 # DRAWING
-stenmag::fresh_cell cim_row
+stenmag::fresh_cell $cellname
 stenmag::place_cell latch6t latch 0 0
 select clear
-stenmag::place_cell cim_drive drive $origin 0
+stenmag::place_cell ${cellname}_drive drive $origin 0
 select clear
 set half [expr {[stenmag::db [stenmag::rule mcon size]] / 2}]
 foreach column $bridges {
@@ -187,8 +204,8 @@ foreach {name layer x y direction use} [list \
         EN met2 [expr {17 * $px}] $top input signal \
         TH met2 [expr {7 * $px}] $top input signal \
         THB met2 [expr {14 * $px}] $top input signal \
-        BP met2 [expr {5 * $px}] [expr {2 * $py}] output signal \
-        BPR met2 [expr {15 * $px}] [expr {2 * $py}] output signal \
+        BP met2 [expr {[dict get $pads BP] * $px}] [expr {2 * $py}] output signal \
+        BPR met2 [expr {[dict get $pads BPR] * $px}] [expr {2 * $py}] output signal \
         W met1 [expr {3 * $px}] [expr {11 * $py}] output signal \
         WB met1 [expr {5 * $px}] [expr {8 * $py}] output signal \
         VDD met1 0 [expr {$tracks * $py}] inout power \
@@ -198,9 +215,9 @@ foreach {name layer x y direction use} [list \
     lappend pins [list $name $direction $use [expr {$layer eq "met1" ? "left" : "top"}]]
 }
 
-property stenmag_block cim_row
+property stenmag_block $cellname
 property stenmag_ring none
 stenmag::set_bbox [list 0 0 [expr {$columns * $px}] [expr {$tracks * $py}]]
 select clear
-stenmag::save_cell cim_row
+stenmag::save_cell $cellname
 return $pins

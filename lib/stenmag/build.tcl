@@ -91,6 +91,26 @@ proc stenmag::check_params {primitive cellname params} {
         if {![string is double -strict [dict get $params row_pitch]]} {
             error "$who: row_pitch '[dict get $params row_pitch]' is not a size in um"
         }
+        # Each unit's bottom-plate pad stands on one of the columns that a unit leaf is drawn with.
+        set pads [dict get $params pads]
+        if {$pads ne "centre"} {
+            set steps [dict keys [kit mim_pads]]
+            set shape [expr {[llength $pads] == [dict get $params rows]}]
+            foreach row $pads {
+                if {[llength $row] != [dict get $params columns]} {
+                    set shape 0
+                }
+                foreach step $row {
+                    if {$step ni $steps} {
+                        set shape 0
+                    }
+                }
+            }
+            if {!$shape} {
+                error "$who: pads is not centre or [dict get $params rows] rows of [dict get $params columns] pad columns\
+                    from [join $steps {, }]"
+            }
+        }
     }
     if {"units" in $wanted} {
         set count [primitive_fact $primitive devices]

@@ -123,14 +123,20 @@ proc stenmag::mim_layout {who params units} {
     set plan [dict create leaves {} met2 {} met4 {} met3 {} via3 {} labels {} width [expr {$columns * $width}] height $height]
 
     # LEAVES AND BOTTOM PINS
+    set pads [dict get $params pads]
+    set centre [lindex [kit mim_pads] 0]
     foreach unit $units {
-        set x [expr {[dict get $unit column] * $width}]
-        set y [{*}$row_y [dict get $unit row]]
-        dict lappend plan leaves [list mim_unit u[dict get $unit row]_[dict get $unit column] $x $y]
+        set r [dict get $unit row]
+        set c [dict get $unit column]
+        set x [expr {$c * $width}]
+        set y [{*}$row_y $r]
+        set step [expr {$pads eq "centre" ? $centre : [lindex $pads $r $c]}]
+        dict lappend plan leaves [list [kit mim_pads $step] u${r}_$c $x $y]
         # The pin's label stands on a pad of the array's own over the unit's via2 pad, so that the pin is
         # a shape of the array.
-        dict lappend plan met2 [list [expr {$x + 432}] [expr {$y + 99}] [expr {$x + 488}] [expr {$y + 173}]]
-        dict lappend plan labels [list met2 [dict get $unit bottom] [expr {$x + 460}] [expr {$y + 136}] inout signal]
+        set pad [expr {$x + $step * [pitch x]}]
+        dict lappend plan met2 [list [expr {$pad - 28}] [expr {$y + 99}] [expr {$pad + 28}] [expr {$y + 173}]]
+        dict lappend plan labels [list met2 [dict get $unit bottom] $pad [expr {$y + 136}] inout signal]
     }
     for {set d 0} {$d < $dummies} {incr d} {
         foreach r [list [expr {-1 - $d}] [expr {$rows + $d}]] {

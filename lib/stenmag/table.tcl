@@ -12,7 +12,7 @@ namespace eval stenmag {
         decap     {proc decap      keys {device w l units fingers dummies ring}         devices 1 matched 0} \
         dummy     {proc dummy      keys {device w l units ring}                         devices 1 matched 0} \
         switch    {proc switch_row keys {wn wp l dummies ring}                          devices 0 matched 0} \
-        mimarray  {proc mimarray keys {device w l groups rows columns placement row_pitch dummies ring} devices 0 matched 0}]
+        mimarray  {proc mimarray keys {device w l groups rows columns placement pads row_pitch dummies ring} devices 0 matched 0}]
 }
 
 proc stenmag::primitive_fact {name key} {

@@ -31,6 +31,10 @@ dict set kit model_prefix sky130_fd_pr__
 dict set kit leaves nfet_01v8 [dict create unit unit_nfet dummy dummy_nfet tap tap_p switch switch_n switch_tap tap_p_step use ground]
 dict set kit leaves pfet_01v8 [dict create unit unit_pfet dummy dummy_pfet tap tap_n switch switch_p switch_tap tap_n_step use power]
 
+# MiM unit leaves by the column, in placement steps from the unit's left edge, of their bottom-plate pad.
+# The first is the unit's centre, where an array puts every pad unless its pads map says otherwise.
+dict set kit mim_pads [dict create 5 mim_unit 3 mim_unit_c3]
+
 # WELLS
 # The space that a foreign well keeps from each Magic type: n diffusion (diff/tap.9) and p taps (diff/tap.11).
 dict set kit well_clear [dict create ndiff 0.34 ndiffc 0.34 nmos 0.34 psubdiff 0.13 psubdiffcont 0.13]

@@ -15,6 +15,8 @@ The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of 
 | 0 to 3, 12 to 15 | left | right |
 | 4 to 11 | right | left |
 
+Each unit's bottom plate comes down through a pad on met2 to the strap of the row below that carries its plate. The plain row carries both plates under the units' centre columns, 5 and 15. The mirrored row carries `BP` on column 13, so the `TOP` units of rows 4 to 11 take the leaf whose pad stands three steps into the unit.
+
 Every row holds one unit of each plate, so a gradient along y alone leaves `TOP` and `REF` equal, and each plate has eight units in each column, so a gradient along x alone does too. With the outer rows on one side and the inner rows on the other, a gradient along the product of x and y cancels as well, which the alternating map of the plan does not do. Each plate changes column in two gaps only, where the plan's map needs fifteen.
 
 ### Results

@@ -39,6 +39,7 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `groups` | group names with their unit counts | mimarray |
 | `rows`, `columns` | 1 to 64 | mimarray |
 | `placement` | `cc` (two groups in a checkerboard), or a map: rows bottom to top, each a list of group names by column | mimarray |
+| `pads` | `centre`, or a map like `placement` of each unit's bottom-plate pad column, 5 (the centre, leaf `mim_unit`) or 3 steps from the unit's left edge (leaf `mim_unit_c3`) | mimarray |
 | `row_pitch` | um, whole placement steps, at least the unit's 5.1 um | mimarray |
 
 A wrong key, a missing key or a value outside its table is refused with one error that names the primitive and the cell, and nothing is written for that cell.
@@ -59,7 +60,7 @@ The sources are in `primitives/NAME/`, and `doc/diffpair.md` covers the two pair
 | `rowdrive` | the column row's two drivers, `IN EN W WB TH THB BP BPR VDD VSS` | wn 0.42, wp 0.84, L 0.15, 1 dummy finger, ring none | 5.06 um x 8.84 um |
 | `dummy` | four dummy leaves, `VSS` | nfet, W 0.5 L 0.5, ring none | 12.88 um x 2.38 um |
 | `decap` | MOS capacitor, `VDD VSS` | nfet, W 1.0 L 1.0, 4 units of 2 fingers, ring none | 23.92 um x 2.72 um |
-| `mimarray` | two groups of 8 unit caps, `TA TB A_R0 ... B_R7 VSS` | 3.0 um units, 8 rows of 2 columns, `cc`, row pitch 6.46 um, 1 dummy row at each end | 9.20 um x 63.24 um |
+| `mimarray` | two groups of 8 unit caps, `TA TB A_R0 ... B_R7 VSS` | 3.0 um units, 8 rows of 2 columns, `cc`, pads at the centre, row pitch 6.46 um, 1 dummy row at each end | 9.20 um x 63.24 um |
 
 A switch row keeps the subcircuit's order of fingers. A finger shares diffusion with the one before it when the two have a net in common, and otherwise the row leaves two free steps. The first and last fingers of each row are off devices listed in the subcircuit, gate and outer diffusion on the body, so that a row that ends on a signal net never joins it to the body (finding 12 of the design review). In the switch the n row reads VSS, IN, X, EN, OUT. The `rowdrive` rows both start and end on the buffer output `INB`, so that its end fingers are of the kind the finding is about. Each row's flips start either way, and the package lays out every choice and keeps the smallest cell.
 

@@ -125,6 +125,7 @@ set checks {
     ring_n_corner {}
     switch_p      {with_tap_n {tap_n_step 0 0 switch_p 184 0}}
     tap_n_step    {}
+    latch6t       {}
 }
 dict for {name check} $checks {
     if {![file exists [file join $leaves $name.mag]]} {
@@ -161,6 +162,9 @@ foreach {name tap leaf} {switch_n_row tap_p_step switch_n switch_p_row tap_n_ste
     # Six fingers that share their diffusion have seven source and drain nodes.
     gives leaves/${name}_shared {6 7} {extracted leaves_$name}
 }
+
+# Six devices on the bitlines, the two storage nodes and the two supplies
+gives leaves/latch6t_devices {6 6} {extracted latch6t}
 
 arrangement leaves_ring_n_around_unit_pfet [concat [ring_tiles n 6 6] unit_pfet $step_x $step_y]
 gives leaves/ring_n_around_unit_pfet_drc {} {drc_errors}

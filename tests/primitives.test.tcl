@@ -58,6 +58,13 @@ gives chain/broken {{{VSS EN ENB XN1}} {{B EN A XN2}}} {
 gives chain/fingers_of_one_device {{{B G A X1} {A G B X2} {B G A X3}}} {
     stenmag::switch_chain {{X1 B G A} {X2 B G A} {X3 B G A}}
 }
+# The first real finger holds both nets of the dummy before it, and the finger after them decides.
+gives chain/next_holds_both {{{VSS VSS INB XD} {INB IN VSS XI} {VSS INB INP XJ}}} {
+    stenmag::switch_chain {{XD INB VSS VSS} {XI INB IN VSS} {XJ INP INB VSS}}
+}
+gives chain/next_holds_both_swapped {{{VSS VSS INB XD} {INB IN VSS XI} {VSS INB INP XJ}}} {
+    stenmag::switch_chain {{XD VSS VSS INB} {XI VSS IN INB} {XJ VSS INB INP}}
+}
 gives chain/empty {} {stenmag::switch_chain {}}
 
 

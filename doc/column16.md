@@ -1,10 +1,37 @@
 # 16-row CIM column
 
-Of the column's cells the comparator, `strongarm`, and the cap array, `cap_array`, are built so far. `doc/strongarm.md` describes the comparator, and the cap array is described below. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
+Of the column's cells the comparator, `strongarm`, the cap array, `cap_array`, and the row, `cim_row` with its mirrored variant, are built so far. `doc/strongarm.md` describes the comparator, and the row and the cap array are described below. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
 
 ## Design
 
 The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of their `TOP` and `REF` units, a StrongARM comparator decides `TOP` against `REF` on the rising edge of `EVAL`, and an SR latch holds `OUT`. The tail mirror's reference branch runs from `VDD` whenever `PD` is low, so the tail gate holds its bias between evaluations.
+
+## Row
+
+`cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout.
+
+- `latch6t` is a 6T latch drawn by hand. Its access devices are 0.42/0.3 and its pull-downs and pull-ups 0.42/0.15, so in a read with both bitlines at `VDD` each pull-down has twice the W/L of the access device it fights, and in a write each access device has half the W/L of an n device against a p pull-up of the same size.
+- The `TOP` driver buffers `IN` with two inverters and passes the buffered input to `BP` through an n and p pair gated by `W` and `WB`, or `VSS` through a second pair gated the other way. The `REF` driver does the same from `EN` to `BPR`, gated by `TH` and `THB`. One inverter, as in the plan, would drive the plate down at the wordline edge (finding D7 of the design review).
+- `W` and `WB` are pins as well, so that a bench can force the storage nodes.
+
+| port | direction | function |
+|---|---|---|
+| `WWL` | input | write wordline, met1 at the left edge |
+| `WBL`, `WBLB` | inout | bitlines, met2 lines through the row |
+| `IN` | input | input wordline, met1 at the left edge |
+| `EN` | input | evaluation phase, met2 line through the row |
+| `TH`, `THB` | input | the row's threshold bit and its complement, met2 lines through the row |
+| `BP`, `BPR` | output | bottom plates of the `TOP` and `REF` units, met2 under the units' pads |
+| `W`, `WB` | output | storage nodes |
+| `VDD`, `VSS` | supply | met1 rails on the top and bottom edges |
+
+### Layout
+
+The row is 20 by 19 placement steps, 9.2 um by 6.46 um. The latch leaf takes the left nine columns and carries the row's taps under both rails. The two drivers are one n and one p diffusion row of the `switch` primitive from column 9, each of ten one-pitch fingers with an off dummy at both ends. They stand in a subcell of their own. The routing is a fixed list of contacts, met1 runs and met2 straps on tracks in `blocks/column16/cim_row.tcl`, which checks that the switch rows put every net where the list expects it.
+
+`WBL`, `WBLB`, `EN`, `TH` and `THB` cross the row straight on met2 at columns 2, 6, 17, 7 and 14. Columns 1, 3, 4, 8, 18 and 19 hold no met2 of the row's own, for the other three groups' `TH` and `THB` lines. The rails lie on the row's edges, so that the column can stack every other row upside down and share each rail.
+
+`cim_row_mirror` is the row for rows 4 to 11, under a `REF` unit on the left and a `TOP` unit on the right. Every pin but the plates keeps its place. In the plain row `BPR` meets its pad on column 15 and `BP` crosses to column 5. In the mirrored row `BP` meets the `TOP` unit's pad on column 13 and `BPR` crosses to column 5.
 
 ## Cap array
 

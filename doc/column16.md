@@ -10,7 +10,7 @@ The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of 
 
 `cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout.
 
-- `latch6t` is a 6T latch drawn by hand. Its access devices are 0.42/0.3 and its pull-downs and pull-ups 0.42/0.15, so in a read with both bitlines at `VDD` each pull-down has twice the W/L of the access device it fights, and in a write each access device has half the W/L of an n device against a p pull-up of the same size.
+- `latch6t` is a 6T latch drawn by hand. Its access devices are 0.42/0.3 and its pull-downs and pull-ups 0.42/0.15, so in a read with both bitlines at `VDD` each pull-down has twice the W/L of the access device it fights, and in a write the access device pulls a node against a p pull-up only.
 - The `TOP` driver buffers `IN` with two inverters and passes the buffered input to `BP` through an n and p pair gated by `W` and `WB`, or `VSS` through a second pair gated the other way. The `REF` driver does the same from `EN` to `BPR`, gated by `TH` and `THB`. One inverter, as in the plan, would drive the plate down at the wordline edge (finding D7 of the design review).
 - `W` and `WB` are pins as well, so that a bench can force the storage nodes.
 

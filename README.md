@@ -17,7 +17,7 @@ All of these need `PDK_ROOT` set to the folder that holds `sky130A`. `.ci/run` i
 
 ## Tools
 
-The project needs Magic, netgen, KLayout, ngspice, Python 3 with numpy for `scripts/inl_reference.py`, and `signoff`, the sign-off command of this workplace. `signoff` judges DRC, LVS, extraction, LEF and the specification table, and the project writes none of those checks itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
+The project needs Magic, netgen, KLayout, ngspice, Python 3 with numpy for `scripts/inl_reference.py` and `scripts/snm_square.py`, and `signoff`, the sign-off command of this workplace. `signoff` judges DRC, LVS, extraction, LEF and the specification table, and the project writes none of those checks itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -32,7 +32,7 @@ The project needs Magic, netgen, KLayout, ngspice, Python 3 with numpy for `scri
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lef/`, `pins/` | committed LEF and pin lists, compared with each rebuild |
 | `tests/` | the test runner, its tests and their cases |
-| `scripts/` | Magic build scripts, the density table, the comparator statistics and the charge reference of the cap array |
+| `scripts/` | Magic build scripts, the density table, the comparator statistics, the charge reference of the cap array and the square search of the row's butterfly |
 | `doc/` | design notes, the design review table and datasheets (`primitives.md`, `diffpair.md`, `strongarm.md`) |
 
 ## Using the package

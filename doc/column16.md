@@ -1,10 +1,19 @@
 # 16-row CIM column
 
-Of the column's cells the comparator, `strongarm`, and the cap array, `cap_array`, are built so far. `doc/strongarm.md` describes the comparator, and the cap array is described below. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
+Of the column's cells the comparator, `strongarm`, and the cap array, `cap_array`, are built so far. `doc/strongarm.md` describes the comparator, and the cap array is described below. The row, `cim_row`, has its schematic and benches, and its layout is not built yet. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
 
 ## Design
 
 The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of their `TOP` and `REF` units, a StrongARM comparator decides `TOP` against `REF` on the rising edge of `EVAL`, and an SR latch holds `OUT`. The tail mirror's reference branch runs from `VDD` whenever `PD` is low, so the tail gate holds its bias between evaluations.
+
+## Timing
+
+The datasheet gives the row's wordline pulses as below, and the row's benches apply them.
+
+| parameter | value | benches |
+|---|---|---|
+| write pulse, `WWL` high from its rising to its falling 50 % point | 2 ns | `write`, `drive` |
+| read time, `WWL` high from its rising to its falling 50 % point | 2 ns | `read` |
 
 ## Cap array
 
@@ -41,6 +50,73 @@ We measured Cp and the plate match with `signoff sim` of the `cap_array` bench a
 | the map above, crossings shared in turn, met4 on the track and contact only | 8.01 fF | 7.98 fF | 0.012 % |
 
 In the alternating map the two plates cross in each of the fifteen gaps, and each crossing couples about 0.6 fF of `TOP` to `REF`. The map above keeps two crossings and meets the 14 fF rows with room for the row's wiring.
+
+## `cim_row`
+
+`cim_row` is one row of the column, with its schematic in `blocks/column16/cim_row.spice`. A 6T latch, `latch6t`, holds the row's weight on `W` and `WB`, and `cim_drive` drives the bottom plates of the row's two units. `W` and `WB` are pins of the row as well, so that a bench can force the latch and read it.
+
+| part | devices | W/L (um) |
+|---|---|---|
+| access devices, `WBL` to `W` and `WB` to `WBLB`, gated by `WWL` | 2 n | 0.42/0.15 |
+| latch pull-downs | 2 n | 0.84/0.15 |
+| latch pull-ups | 2 p | 0.42/0.15 |
+| two inverters buffering `IN`, two buffering `EN` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
+| transmission gates onto `BP` and `BPR` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
+| off devices on `INB` and `ENB` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
+
+| port | direction | function |
+|---|---|---|
+| `WWL` | input | high joins the latch to the bitlines, for a write or a read |
+| `WBL`, `WBLB` | inout | bitlines of `W` and `WB` |
+| `IN` | input | the row's input wordline |
+| `EN` | input | the reference enable |
+| `TH`, `THB` | input | the threshold bit of the row's reference group, and its inverse |
+| `BP` | output | bottom plate of the row's `TOP` unit, the buffered `IN` when `W` is 1 and `VSS` when it is 0 |
+| `BPR` | output | bottom plate of the row's `REF` unit, the buffered `EN` when `TH` is 1 and `VSS` when it is 0 |
+| `W`, `WB` | inout | the latch's storage nodes, for benches |
+| `VDD`, `VSS` | supply | 1.8 V nominal |
+
+### Operation
+
+The latch holds its weight with `WWL` low and both bitlines at `VDD`. A write drives `WBL` low to store 0 or `WBLB` low to store 1 and raises `WWL` for the write pulse. A read precharges both bitlines to `VDD`, lets them float and raises `WWL` for the read time, and the side that holds 0 discharges its bitline. At the wordline edge `IN` rises and `BP` follows it through the transmission gate that `W` opens, and `EN` rises and `BPR` follows it where `TH` is 1.
+
+### Benches
+
+Each bench instantiates one row, so that the same decks will run on the extracted row.
+
+| bench | what it applies | figures |
+|---|---|---|
+| `snm` | `WWL` low and both bitlines at `VDD`, a dc sweep of `W` reading `WB` and then of `WB` reading `W`, on the one latch | `hold_snm_mv` by rotated axes, `snm_square_mv` and `snm_method_difference_mv` from `scripts/snm_square.py` |
+| `write` | from a forced `W` = 1 a write of 0 and then of 1, and from a forced `W` = 0 a write of 1 and then of 0, each bitline driven through 1 kOhm | `failed_writes` |
+| `read` | reads of a stored 0 and a stored 1 from precharged, floating bitlines | `read_flips`, `bitline_split_mv` |
+| `drive` | a write of `W` = 1 with `TH` = 1 and then of `W` = 0 with `TH` = 0, each followed by `IN` and `EN` rising, with 19.8 fF for the unit and 1 fF of wiring on each plate | `settle_error_lsb` |
+
+Every bitline carries 24 fF for the other 15 rows, which `benches/write.sp` estimates from the access device's drain and a met2 bitline over the 6.46 um pitch. A write or read is judged 2 ns after `WWL` falls and fails when `W` or `WB` is more than 10 % of `VDD` from its rail.
+
+The `drive` bench reads each plate 3 ns after the edge and takes its value 15 ns after it as final. It counts each row's error dV as if all sixteen rows of a plate erred alike. Such an error moves the plate by 16 dV Cu / (16 Cu + Cp), and 1 LSB is VDD Cu / (16 Cu + Cp), so the error is 16 dV / VDD in LSB, whatever Cp is.
+
+The `snm` deck computes the hold SNM by Seevinck's rotated axes. It rotates both curves by 45 degrees, and the largest distance between them along the new vertical axis in each lobe is the diagonal of that lobe's largest square. `scripts/snm_square.py` reads the same two curves and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
+
+### Schematic figures
+
+We ran each bench with `signoff sim signoff/column16.toml BENCH --corner CORNER --schematic --samples 30`, on the schematic, since the row has no layout yet. Each corner ran 30 fixed-seed mismatch samples, and `drive` also ran without mismatch, since its row takes no samples. The rows stay pending until the extracted row runs.
+
+| row | figure | corner | result | bound |
+|---|---|---|---|---|
+| `hold_snm` | least hold SNM of 30 samples | tt | 656.5 mV | at least 300 mV |
+| `hold_snm` | least hold SNM of 30 samples | ss_cold | 629.3 mV | at least 300 mV |
+| `hold_snm` | least hold SNM of 30 samples | ss_hot | 613.0 mV | at least 300 mV |
+| `hold_snm` | least hold SNM of 30 samples | ff_cold | 684.2 mV | at least 300 mV |
+| `hold_snm` | least hold SNM of 30 samples | ff_hot | 638.9 mV | at least 300 mV |
+| `snm_methods` | square search less rotated axes, 30 samples | tt | -0.5 mV to 0.0 mV | within 5 mV |
+| `write` | failed writes, 30 samples | ss_cold, ff_hot | 0 | 0 |
+| `read_keep` | reads that lost the cell's value, 30 samples | ff_cold, ss_hot | 0 | 0 |
+| `read_split` | least bitline split of 30 samples | ff_cold | 1997.7 mV | at least 100 mV |
+| `read_split` | least bitline split of 30 samples | ss_hot | 1632.9 mV | at least 100 mV |
+| `drive_settle` | settle error without mismatch | ss_cold | 0.0013 LSB | at most 0.1 LSB |
+| `drive_settle` | largest settle error of 30 samples | ss_cold | 0.0019 LSB | at most 0.1 LSB |
+
+Every row meets its bound on the schematic. The two SNM methods also differ by -0.5 mV to 0.0 mV at the other four corners, where the row does not apply. In every read the bitline of the side that holds 0 is within 14 mV of `VSS` at the end of the read time, so the split is about the whole supply and the 100 mV bound leaves a wide margin. The plates are within 0.2 mV of their final values 3 ns after the edge.
 
 ## Tail mirror at rest
 

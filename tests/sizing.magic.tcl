@@ -37,6 +37,22 @@ foreach {case w l} {l_half 0.42 0.5 w_two 2.0 0.15} {
     gives sizing/${case}_extracted [list [format "w=%g l=%g" $w $l]] {extracted $name}
 }
 
+# A NAME HELD BY ANOTHER DRAWING
+cellname create unit_nfet_w0p50_l0p50
+load unit_nfet_w0p50_l0p50
+property stenmag_size "0.505 0.5"
+refuses sizing/collision_in_session "diffpair d: the sized leaf unit_nfet_w0p50_l0p50 is already drawn at w l '0.505 0.5', not at 0.5 0.5" {
+    stenmag::leaf_sized unit_nfet 0.5 0.5 "diffpair d"
+}
+set stale [file join $stenmag::build mag unit_nfet_w0p60_l0p50.mag]
+file mkdir [file dirname $stale]
+set fd [open $stale w]
+puts $fd "magic\ntech sky130A\nmagscale 1 2\n<< properties >>\nstring stenmag_size 0.6 0.55\n<< end >>"
+close $fd
+refuses sizing/collision_on_disk "diffpair d: the sized leaf * is already drawn at w l '0.6 0.55', not at 0.6 0.5" {
+    stenmag::leaf_sized unit_nfet 0.6 0.5 "diffpair d"
+}
+
 # REFUSED SIZES WRITE NOTHING
 refuses sizing/below_base_refused "diffpair d: w 0.4 um is below the leaf unit_nfet base of 0.42 um" {
     stenmag::leaf_sized unit_nfet 0.4 0.5 "diffpair d"

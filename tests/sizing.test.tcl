@@ -5,6 +5,10 @@ foreach {name w l} {base 0.42 0.15 l_half 0.42 0.5 w_two 2.0 0.15 reference 0.5 
     gives sizing/${name}_on_track {} {stenmag::off_track [dict get [stenmag::size_plan unit_nfet $w $l who] ports]}
 }
 gives sizing/name unit_nfet_w2p00_l0p50 {dict get [stenmag::size_plan unit_nfet 2.0 0.5 who] name}
+gives sizing/name_five_nm unit_nfet_w0p425_l0p155 {stenmag::size_name unit_nfet 0.425 0.155}
+gives sizing/name_apart 0 {expr {[stenmag::size_name unit_nfet 0.42 0.15] eq [stenmag::size_name unit_nfet 0.425 0.15]}}
+refuses sizing/name_off_grid "unit_nfet: size 0.4201 um is not on the 5 nm grid" {stenmag::size_name unit_nfet 0.4201 0.15}
+refuses sizing/name_garbled "*" {stenmag::size_name unit_nfet 0.42x 0.15}
 
 # L 0.5: the gate widens by 0.35 um and each source and drain region by 0.055 um, to a two-step pitch
 gives sizing/l_half_steps {{x 252 11} {x 230 70} {x 208 11} {x 160 11} {x 138 70} {x 116 11} {y 163 0} {y 107 0}} {

@@ -176,8 +176,17 @@ proc stenmag::leaf {name} {
     return [mag_read $path]
 }
 
+# Sized leaves are named by their exact size on the 5 nm grid, W 0.425 as w0p425 and W 0.42 as w0p42.
 proc stenmag::size_name {leaf w l} {
-    return [format %s_w%s_l%s $leaf [string map {. p} [format %.2f $w]] [string map {. p} [format %.2f $l]]]
+    set parts {}
+    foreach value [list $w $l] {
+        set text [um [db $value "$leaf: size"]]
+        if {[string index $text end] eq "0"} {
+            set text [string range $text 0 end-1]
+        }
+        lappend parts [string map {. p} $text]
+    }
+    return [format %s_w%s_l%s $leaf {*}$parts]
 }
 
 # SIZING PLAN
@@ -301,7 +310,19 @@ proc stenmag::leaf_sized {name w l who} {
     }
     set sized [dict get $plan name]
     if {[lsearch -exact [cellname list allcells] $sized] >= 0} {
+        set drawn [cellname property $sized stenmag_size]
+        if {![same_size $drawn [list $w $l]]} {
+            error "$who: the sized leaf $sized is already drawn at w l '$drawn', not at $w $l"
+        }
         return $plan
+    }
+    set path [file join $stenmag::build mag $sized.mag]
+    if {[file exists $path]} {
+        set properties [dict get [mag_read $path] properties]
+        set drawn [expr {[dict exists $properties stenmag_size] ? [dict get $properties stenmag_size] : {}}]
+        if {![same_size $drawn [list $w $l]]} {
+            error "$who: the sized leaf $path is already drawn at w l '$drawn', not at $w $l"
+        }
     }
 
     load [leaf_path $name] -silent
@@ -329,6 +350,18 @@ proc stenmag::leaf_sized {name w l who} {
     set_bbox [dict get $plan bbox]
     save_cell $sized
     return $plan
+}
+
+proc stenmag::same_size {drawn wanted} {
+    if {[llength $drawn] != 2} {
+        return 0
+    }
+    foreach a $drawn b $wanted {
+        if {![string is double -strict $a] || [catch {db $a} na] || $na != [db $b]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Saving by a path would name the cell by that path, so save from inside build/mag.

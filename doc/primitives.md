@@ -24,6 +24,8 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `mim_dummy` | the unit with its plates joined by a via3, so that its one port `T` ties both |
 | `ring_p`, `ring_n` with their corners and ties | guard-ring tiles of one grid step, and tie tiles of one step by two that carry the mcon to a body track |
 
+A stretched leaf is saved in `build/mag` under the leaf's name and its exact size on the 5 nm grid, `unit_nfet_w0p425_l0p15` for W 0.425 um and L 0.15 um. Where that name already holds a leaf of another size, in the Magic session or in `build/mag`, the build stops with an error rather than use it. `tests/sizes.test.tcl` builds W 0.42 and 0.425, and L 0.15 and 0.155, in one session and in two builds, and each cell extracts its own size and passes LVS.
+
 ## Parameters
 
 | key | values | primitives |

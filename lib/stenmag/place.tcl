@@ -21,18 +21,28 @@ proc stenmag::arrange {pattern counts who} {
             return [list $row [lreverse $row]]
         }
         cc {
-            if {[llength $counts] != 2 || [lindex $counts 0] != [lindex $counts 1] || [lindex $counts 0] % 2} {
-                error "$who: pattern cc needs two devices with equal even unit counts, not [join $counts :]"
+            # Each device must fill both rows alike to centre in y, so each count must be even. Three or
+            # more devices take ABAB, which lays out the same row and reversal.
+            if {[llength $counts] != 2 || [lindex $counts 0] % 2 || [lindex $counts 1] % 2} {
+                error "$who: pattern cc needs two devices with even unit counts, not [join $counts :]"
             }
-            set half [expr {[lindex $counts 0] / 2}]
-            if {[catch {palindrome [list $half $half] $who} row]} {
-                set row [spread [list $half $half]]
+            set half [halves $counts]
+
+            # Equal counts, ABBA over BAAB
+            if {[lindex $counts 0] == [lindex $counts 1]} {
+                if {[catch {palindrome $half $who} row]} {
+                    set row [spread $half]
+                }
+                set swapped {}
+                foreach device $row {
+                    lappend swapped [expr {1 - $device}]
+                }
+                return [list $row $swapped]
             }
-            set swapped {}
-            foreach device $row {
-                lappend swapped [expr {1 - $device}]
-            }
-            return [list $row $swapped]
+
+            # Unequal counts, a row over its reversal
+            set row [spread $half]
+            return [list $row [lreverse $row]]
         }
         default {
             error "$who: unknown pattern '$pattern'"

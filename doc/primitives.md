@@ -33,7 +33,7 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `wn`, `wp`, `l` | n and p finger widths and the common length of a switch | switch |
 | `units` | 1 to 64, one count or one for each device | all but switch |
 | `fingers` | even, 2 to 8, per unit | diffpair, mirror, cascode, crosspair, decap |
-| `pattern` | `ABBA` (one row), `ABAB` (two rows, the second reversed), `cc` (ABBA over BAAB) | diffpair, mirror, cascode, crosspair |
+| `pattern` | `ABBA` (one row symmetric about its centre, at most one odd count and then an odd total), `ABAB` (two rows, the second reversed, an even count on every device), `cc` (two rows, two devices with even counts) | diffpair, mirror, cascode, crosspair |
 | `dummies` | 1 to 4 dummy units at each row end, or for a switch the off fingers that the subcircuit lists at each row end | all but dummy |
 | `ring` | `none`, `p` (nfet), `n` (pfet); switch and mimarray take `none` only | all |
 | `groups` | group names with their unit counts | mimarray |
@@ -41,6 +41,15 @@ We call every primitive as `stenmag::NAME cellname params subckt`, or through `s
 | `placement` | `cc` (two groups in a checkerboard), or a map: rows bottom to top, each a list of group names by column | mimarray |
 | `pads` | `centre`, or a map like `placement` of each unit's bottom-plate pad column, 5 (the centre, leaf `mim_unit`) or 3 steps from the unit's left edge (leaf `mim_unit_c3`) | mimarray |
 | `row_pitch` | um, whole placement steps, at least the unit's 5.1 um | mimarray |
+
+A pattern takes only the unit counts that let every device centre on the array. Rows below are listed top first.
+
+- `ABBA` lays one row symmetric about its centre. At most one device may have an odd count, and that device takes the centre, so the total is then odd. Units 1 and 4 give BBABB.
+- `ABAB` spreads half of each count evenly along a row and lays the reversed row under it, so every device needs an even count.
+- `cc` takes two devices with even counts. Equal counts give ABBA over BAAB, or where half a count is odd, as in 6:6, an alternating row over its complement. Unequal counts give the halves spread evenly along a row with its reversal under it, so units 2 and 6 give BABB over BBAB. Each device has the same number of units in each row, which centres it in y, and the reversal centres it in x. An odd count cannot be split evenly between two rows, so counts such as 1:3 or 3:5 are refused with an error that names the pattern and the counts.
+- `cc` refuses three or more devices, since `ABAB` already lays the same row and reversal for any number of devices.
+
+A matched row has a tap at each end and none between. The kit's latch-up rule LU.2 keeps every diffusion within 15 um of a tap of its well, so a row wider than 30 um needs ring p or n, and the band layout refuses it with ring none.
 
 A wrong key, a missing key or a value outside its table is refused with one error that names the primitive and the cell, and nothing is written for that cell.
 

@@ -55,17 +55,10 @@ $(foreach cell,$(BLOCK_CELLS),build/views/$(cell)): build/views/%: blocks/$$(cal
 unit: views
 	@TIMEFORMAT='step unit tests: %0R s'; time bash tests/run
 
-ROW_CELLS = cim_row cim_row_mirror
-# The dummies check finds a switch row's off end fingers through the taps of the same primitive, and the
-# row cells' taps sit in their latch leaf. Its result on them is printed and stays open in signoff/pending.
 check: views
 	@TIMEFORMAT='step layout checks: %0R s'; time { status=0; \
 		for check in grid centroid dummies rings; do \
-			cells="$(foreach cell,$(CELLS) $(BLOCK_CELLS),build/mag/$(cell).mag)"; \
-			[ $$check = dummies ] && cells="$(foreach cell,$(filter-out $(ROW_CELLS),$(CELLS) $(BLOCK_CELLS)),build/mag/$(cell).mag)"; \
-			tclsh checks/$$check.tcl $$cells || status=1; done; \
-		tclsh checks/dummies.tcl $(foreach cell,$(ROW_CELLS),build/mag/$(cell).mag) \
-			|| echo "dummies: $(ROW_CELLS) stay open in signoff/pending"; \
+			tclsh checks/$$check.tcl $(foreach cell,$(CELLS) $(BLOCK_CELLS),build/mag/$(cell).mag) || status=1; done; \
 		exit $$status; }
 
 signoff: views

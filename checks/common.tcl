@@ -384,6 +384,74 @@ proc checks::net_name {nets id} {
     return "net $id"
 }
 
+# NETS THROUGH THE HIERARCHY
+# Every placement of a cell under top, as the transform from the cell's coordinates into top's
+proc checks::placements {top cell {transform {1 0 0 0 1 0}}} {
+    set found {}
+    dict for {instance use} [dict get $top uses] {
+        set child [subcell $top $instance]
+        set placed [compose $transform [dict get $use transform]]
+        if {[dict get $child path] eq [dict get $cell path]} {
+            lappend found $placed
+        } else {
+            lappend found {*}[placements $child $cell $placed]
+        }
+    }
+    return $found
+}
+
+# The nets of all conductors of a cell and its subcells, flattened into the cell's coordinates. Returns a
+# dict: shapes (planes x1 y1 x2 y2), types (the Magic type of each shape), net (one number for each shape).
+proc checks::flat_nets {cell} {
+    set planes [stenmag::kit planes]
+    set shapes {}
+    set types {}
+    foreach shape [flat $cell [dict keys $planes]] {
+        lassign $shape type x1 y1 x2 y2
+        lappend shapes [list [dict get $planes $type] $x1 $y1 $x2 $y2]
+        lappend types $type
+    }
+    return [dict create shapes $shapes types $types net [components $shapes]]
+}
+
+# The nets of flat_nets that a leaf's port reaches, the leaf placed by transform. As in checks::nets, the
+# port is the leaf's shapes under its label, or the label itself where no shape lies under it.
+proc checks::port_nets {flat leaf port transform} {
+    set planes [stenmag::kit planes]
+    set found {}
+    foreach label [dict get $leaf labels] {
+        lassign $label layer x1 y1 x2 y2 text
+        if {$text ne $port || ![dict exists $planes $layer]} {
+            continue
+        }
+        set label_planes [dict get $planes $layer]
+        set under {}
+        dict for {type rects} [dict get $leaf layers] {
+            if {![dict exists $planes $type]} {
+                continue
+            }
+            foreach rect $rects {
+                set shape [list [dict get $planes $type] {*}$rect]
+                if {[touches $shape $label_planes $x1 $y1 $x2 $y2]} {
+                    lappend under $shape
+                }
+            }
+        }
+        if {$under eq {}} {
+            set under [list [list $label_planes $x1 $y1 $x2 $y2]]
+        }
+        foreach piece $under {
+            set placed [list [lindex $piece 0] {*}[place $transform [lrange $piece 1 4]]]
+            foreach shape [dict get $flat shapes] id [dict get $flat net] {
+                if {[meet $placed $shape]} {
+                    lappend found $id
+                }
+            }
+        }
+    }
+    return [lsort -unique $found]
+}
+
 # UNITS
 # Lengths in the cell's own units, which are 10 nm x a / b for magscale a b.
 proc checks::length {cell um} {

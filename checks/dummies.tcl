@@ -1,22 +1,17 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # LEAF KINDS
-# A leaf with gate area is a dummy when its only port is B, or when its gate reaches only the nets of the
-# taps' B ports, as the off end fingers of a switch row do; else it is a device. Its device type comes
-# from its gate layer. A leaf without gate area is a tap when it has a B port. Ring segments, corners and
-# ties carry no port and are passed over.
-proc leaf_kind {cell instance nets body} {
+# A leaf with gate area is a dummy when its only port is B, or when it is an off finger, as the end fingers
+# of a switch row are; else it is a device. Its device type comes from its gate layer. A leaf without gate
+# area is a tap when it has a B port. Ring segments, corners and ties carry no port and are passed over.
+proc leaf_kind {cell off} {
     set types [lsort -unique [lmap shape [checks::flat $cell [dict keys [stenmag::kit gates]]] {lindex $shape 0}]]
     set ports [lsort -unique [lmap label [dict get $cell labels] {lindex $label end}]]
     if {$types eq {}} {
         return [list [expr {"B" in $ports ? "tap" : {}}] {}]
     }
     set type [join [lmap type $types {stenmag::kit gates $type}] +]
-    if {$ports eq {B}} {
-        return [list dummy $type]
-    }
-    set gate [expr {[dict exists $nets pins $instance,G] ? [dict get $nets pins $instance,G] : {}}]
-    if {$gate ne {} && [lmap id $gate {expr {$id in $body ? [continue] : $id}}] eq {}} {
+    if {$ports eq {B} || $off} {
         return [list dummy $type]
     }
     # A switch row may break its diffusion between segments and a unit row may not, so the two are told
@@ -27,28 +22,107 @@ proc leaf_kind {cell instance nets body} {
     return [list unit $type]
 }
 
-# A row is the leaves whose placed outlines overlap in y, since a narrower unit stands raised in its band;
-# it is keyed by the lowest y of its outlines.
+# OFF FINGERS
+# An off finger's gate reaches only body nets, those of the B ports of the primitive's taps. Returns the
+# off instances and the problems met in finding them.
+proc off_fingers {top block} {
+    set gates [dict keys [stenmag::kit gates]]
+    set nets [checks::nets $top]
+    set tapped 0
+    set body {}
+    dict for {instance use} [dict get $top uses] {
+        set cell [checks::subcell $top $instance]
+        if {[dict exists $nets pins $instance,B] && [checks::flat $cell $gates] eq {}} {
+            set tapped 1
+            lappend body {*}[dict get $nets pins $instance,B]
+        }
+    }
+    if {!$tapped && $block ne {}} {
+        return [off_in_block $top $block]
+    }
+    set off {}
+    dict for {instance use} [dict get $top uses] {
+        set gate [expr {[dict exists $nets pins $instance,G] ? [dict get $nets pins $instance,G] : {}}]
+        if {$gate ne {} && [lmap id $gate {expr {$id in $body ? [continue] : $id}}] eq {}} {
+            lappend off $instance
+        }
+    }
+    return [list $off {}]
+}
+
+# A primitive without taps of its own has its body in the block around it, as the driver rows of cim_row
+# have theirs in the latch leaf. The block is flattened and its nets traced through every wire and leaf.
+# A finger is off when, in every placement of the primitive, its gate reaches only nets that hold the
+# block's tap diffusion of the finger's body, p taps for nfet_01v8 and n taps for pfet_01v8.
+proc off_in_block {top block} {
+    set gates [dict keys [stenmag::kit gates]]
+    set flat [checks::flat_nets $block]
+    set placements [checks::placements $block $top]
+    set bodies [dict create]
+    dict for {kind device} [stenmag::kit ring_device] {
+        set taps [stenmag::kit taps $kind]
+        dict set bodies $device [dict create kind $kind nets [lsort -unique [lmap type [dict get $flat types] id [dict get $flat net] {
+            expr {$type in $taps ? $id : [continue]}
+        }]]]
+    }
+    set off {}
+    set untapped {}
+    dict for {instance use} [dict get $top uses] {
+        set cell [checks::subcell $top $instance]
+        set types [lsort -unique [lmap shape [checks::flat $cell $gates] {stenmag::kit gates [lindex $shape 0]}]]
+        set ports [lsort -unique [lmap label [dict get $cell labels] {lindex $label end}]]
+        if {[llength $types] != 1 || $ports eq {B}} {
+            continue
+        }
+        set body [dict get $bodies $types nets]
+        if {$body eq {}} {
+            dict set untapped $types [dict get $bodies $types kind]
+            continue
+        }
+        set reached [expr {[llength $placements] > 0}]
+        foreach placement $placements {
+            set gate [checks::port_nets $flat $cell G [checks::compose $placement [dict get $use transform]]]
+            if {$gate eq {} || [lmap id $gate {expr {$id in $body ? [continue] : $id}}] ne {}} {
+                set reached 0
+                break
+            }
+        }
+        if {$reached} {
+            lappend off $instance
+        }
+    }
+    set problems {}
+    dict for {type kind} $untapped {
+        lappend problems "has no taps of its own and block [dict get $block name] draws no $kind tap for the body of its $type fingers"
+    }
+    return [list $off $problems]
+}
+
+# BLOCKS
+# A block's primitives are judged each with the block around it, where a primitive without taps finds
+# its body.
 proc judge {top} {
     if {[dict exists [dict get $top properties] stenmag_block]} {
-        return [checks::each_primitive $top judge]
+        # each_primitive hands the judge the primitive alone, so an alias carries the block along.
+        interp alias {} judge_in_block {} judge_rows $top
+        return [checks::each_primitive $top judge_in_block]
     }
+    return [judge_rows {} $top]
+}
+
+# ROWS
+# A row is the leaves whose placed outlines overlap in y, since a narrower unit stands raised in its band;
+# it is keyed by the lowest y of its outlines.
+proc judge_rows {block top} {
     set properties [dict get $top properties]
     if {[dict exists $properties stenmag_primitive] && [dict get $properties stenmag_primitive] eq "mimarray"} {
         return [mim_columns $top]
     }
-    set nets [checks::nets $top]
-    set body {}
-    dict for {instance use} [dict get $top uses] {
-        set cell [checks::subcell $top $instance]
-        if {[dict exists $nets pins $instance,B] && [checks::flat $cell [dict keys [stenmag::kit gates]]] eq {}} {
-            lappend body {*}[dict get $nets pins $instance,B]
-        }
-    }
+    lassign [off_fingers $top $block] off problems
     set leaves {}
     dict for {instance use} [dict get $top uses] {
         set leaf [dict get $use cell]
-        lassign [leaf_kind [checks::subcell $top $instance] $instance $nets $body] kind type
+        lassign [leaf_kind [checks::subcell $top $instance] [expr {$instance in $off}]] kind type
         if {$kind eq {}} {
             continue
         }
@@ -70,7 +144,6 @@ proc judge {top} {
         return [list "holds no leaf instances"]
     }
 
-    set problems {}
     foreach y [lsort -real [dict keys $rows]] {
         set row [lsort -command by_x [dict get $rows $y]]
         set devices [lsearch -all -regexp [lmap item $row {dict get $item kind}] {^(unit|switch)$}]

@@ -39,6 +39,52 @@ fails check/dummies_empty_slot dummies dummies_empty_slot \
 
 # The base mirror with its diode r1_4_unit0 raised one step, as a narrower unit stands in its band
 passes check/dummies_raised_unit dummies dummies_raised_unit
+
+# SWITCH ROWS WITHOUT TAPS
+# dummies_tapless draws its rows and no tap, as cim_row_drive does, and the block around it ties the off
+# fingers' gates to its taps. The cases are written by tapless.tcl beside them.
+passes check/dummies_tapless_clean dummies dummies_tapless_clean
+# The primitive judged alone, with no block to find its body in
+fails check/dummies_tapless_alone dummies dummies_tapless {
+    "row at y 0.000 um: the left end is r1_1_dummy (switch_n) at x 0.000 um, not a dummy"
+    "row at y 0.000 um: the right end is r1_3_dummy (switch_n) at x 0.920 um, not a dummy"
+    "row at y 2.720 um: the left end is r2_1_dummy (switch_p) at x 0.000 um, not a dummy"
+    "row at y 2.720 um: the right end is r2_3_dummy (switch_p) at x 0.920 um, not a dummy"
+}
+# The right n gate on a met1 wire IN instead of the VSS rail
+fails check/dummies_tapless_signal dummies dummies_tapless_signal \
+    {"subcell dummies_tapless: row at y 0.000 um: the right end is r1_3_dummy (switch_n) at x 0.920 um, not a dummy"} \
+    {"*left end*" "*y 2.720*"}
+# The block without its two taps
+fails check/dummies_tapless_no_tap dummies dummies_tapless_no_tap {
+    "subcell dummies_tapless: has no taps of its own and block dummies_tapless_no_tap draws no p tap for the body of its nfet_01v8 fingers"
+    "subcell dummies_tapless: has no taps of its own and block dummies_tapless_no_tap draws no n tap for the body of its pfet_01v8 fingers"
+    "subcell dummies_tapless: row at y 0.000 um: the left end is r1_1_dummy *"
+    "subcell dummies_tapless: row at y 0.000 um: the right end is r1_3_dummy *"
+    "subcell dummies_tapless: row at y 2.720 um: the left end is r2_1_dummy *"
+    "subcell dummies_tapless: row at y 2.720 um: the right end is r2_3_dummy *"
+}
+# The n tap under the VSS rail and the p tap under the VDD rail
+fails check/dummies_tapless_swapped dummies dummies_tapless_swapped {
+    "subcell dummies_tapless: row at y 0.000 um: the left end is r1_1_dummy *"
+    "subcell dummies_tapless: row at y 0.000 um: the right end is r1_3_dummy *"
+    "subcell dummies_tapless: row at y 2.720 um: the left end is r2_1_dummy *"
+    "subcell dummies_tapless: row at y 2.720 um: the right end is r2_3_dummy *"
+} {"*draws no*"}
+# A second placement of the primitive whose gates no wire reaches
+fails check/dummies_tapless_twice dummies dummies_tapless_twice {
+    "subcell dummies_tapless: row at y 0.000 um: the left end is r1_1_dummy *"
+    "subcell dummies_tapless: row at y 2.720 um: the right end is r2_3_dummy *"
+}
+# The VSS rail's rect without its top edge
+fails check/dummies_tapless_garbled dummies dummies_tapless_garbled {"cannot judge: * line 11: unreadable rect 'rect 69 90 391'"}
+# The primitive's use naming a cell that has no file
+fails check/dummies_tapless_missing dummies dummies_tapless_missing {"cannot judge: no file for subcell dummies_tapless_gone in *"}
+# The built rows, whose taps sit in the latch leaf
+foreach cell {cim_row cim_row_mirror} {
+    passes check/dummies_$cell dummies [file join $root build mag $cell.mag]
+}
+
 # MIM COLUMNS
 passes check/dummies_base_mimarray dummies base_mimarray
 # The base array without the top dummy of its left column

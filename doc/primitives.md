@@ -147,7 +147,7 @@ The matched primitives stay at 2.5 to 3.6 times the ringed generator. Their unit
 |---|---|
 | `grid` | every instance origin and outline corner on the placement grid, every outline a whole number of steps, every coordinate on the 5 nm grid, and in every routed cell each wire centred on its track and each via on a crossing of its two layers' tracks |
 | `centroid` | units found by their gate area and by the nets their D and G ports reach, each device's gate-area centroid within 5 nm of the centroid of all matched gate area, and a matched list of two or more devices that the units form; in a MiM array, each group's plate-area centroid within 5 nm of all units', the group read from the pin that its bottom plate reaches |
-| `dummies` | the leaf beside each end device of a row is a dummy of the row's device type that abuts it, and the units of a row abut each other; in a MiM array, a dummy unit at both ends of every column, at one row pitch |
+| `dummies` | the leaf beside each end device of a row is a dummy of the row's device type that abuts it, and the units of a row abut each other; a switch finger is a dummy when its gate reaches only the tap net of its primitive, or for a primitive without taps, as in `cim_row`, the tap diffusion of the block that places it; in a MiM array, a dummy unit at both ends of every column, at one row pitch |
 | `rings` | the `stenmag_ring` property, and for p or n a closed loop of the ring's own tap diffusion round every device, with only nfets inside a p ring and pfets inside an n ring, tied from the ring's contacts to the body net's port (`VSS` for p, `VDD` for n) and to a row-end tap |
 
 The ring's side columns hold tie tiles, two steps tall, where the body tracks cross the ring. Their mcon sits at the centre of the ring column, half a step off the li1 tracks, so it is drawn in the leaf and the routing keeps every via on a crossing.

@@ -8,32 +8,44 @@ The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of 
 
 ## Row
 
-`cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout.
+`cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout. A 6T latch, `latch6t`, holds the weight on `W` and `WB`, and `cim_drive` drives the two plates. One inverter buffering `IN`, as in the plan, would drive the plate down at the wordline edge, so each buffer is two inverters (finding D7 of the design review).
 
-- `latch6t` is a 6T latch drawn by hand. Its access devices are 0.42/0.3 and its pull-downs and pull-ups 0.42/0.15, so in a read with both bitlines at `VDD` each pull-down has twice the W/L of the access device it fights, and in a write the access device pulls a node against a p pull-up only.
-- The `TOP` driver buffers `IN` with two inverters and passes the buffered input to `BP` through an n and p pair gated by `W` and `WB`, or `VSS` through a second pair gated the other way. The `REF` driver does the same from `EN` to `BPR`, gated by `TH` and `THB`. One inverter, as in the plan, would drive the plate down at the wordline edge (finding D7 of the design review).
-- `W` and `WB` are pins as well, so that a bench can force the storage nodes.
+| part | devices | W/L (um) |
+|---|---|---|
+| access devices, `WBL` to `W` and `WB` to `WBLB`, gated by `WWL` | 2 n | 0.42/0.3 |
+| latch pull-downs | 2 n | 0.42/0.15 |
+| latch pull-ups | 2 p | 0.42/0.15 |
+| two inverters buffering `IN`, two buffering `EN` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
+| transmission gates onto `BP` and `BPR` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
+| off devices on `INB` and `ENB` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
+
+In a read with both bitlines at `VDD` each pull-down has twice the W/L of the access device it fights, and in a write the access device pulls a node against a p pull-up only.
 
 | port | direction | function |
 |---|---|---|
-| `WWL` | input | write wordline, met1 at the left edge |
-| `WBL`, `WBLB` | inout | bitlines, met2 lines through the row |
-| `IN` | input | input wordline, met1 at the left edge |
-| `EN` | input | evaluation phase, met2 line through the row |
-| `TH`, `THB` | input | the row's threshold bit and its complement, met2 lines through the row |
-| `BP`, `BPR` | output | bottom plates of the `TOP` and `REF` units, met2 under the units' pads |
-| `W`, `WB` | output | storage nodes |
-| `VDD`, `VSS` | supply | met1 rails on the top and bottom edges |
+| `WWL` | input | high joins the latch to the bitlines, for a write or a read |
+| `WBL`, `WBLB` | inout | bitlines of `W` and `WB` |
+| `IN` | input | the row's input wordline |
+| `EN` | input | the reference enable |
+| `TH`, `THB` | input | the threshold bit of the row's reference group, and its inverse |
+| `BP` | output | bottom plate of the row's `TOP` unit, the buffered `IN` when `W` is 1 and `VSS` when it is 0 |
+| `BPR` | output | bottom plate of the row's `REF` unit, the buffered `EN` when `TH` is 1 and `VSS` when it is 0 |
+| `W`, `WB` | output | the latch's storage nodes, pins so that a bench can force them |
+| `VDD`, `VSS` | supply | 1.8 V nominal |
+
+### Operation
+
+The latch holds its weight with `WWL` low and both bitlines at `VDD`. A write drives `WBL` low to store 0 or `WBLB` low to store 1 and raises `WWL` for the write pulse. A read precharges both bitlines to `VDD`, lets them float and raises `WWL` for the read time, and the side that holds 0 discharges its bitline. At the wordline edge `IN` rises and `BP` follows it through the transmission gate that `W` opens, and `EN` rises and `BPR` follows it where `TH` is 1.
 
 ### Layout
 
 The row is 20 by 19 placement steps, 9.2 um by 6.46 um. The latch leaf takes the left nine columns and carries the row's taps under both rails. The two drivers are one n and one p diffusion row of the `switch` primitive from column 9, each of ten one-pitch fingers with an off dummy at both ends. They stand in a subcell of their own. The routing is a fixed list of contacts, met1 runs and met2 straps on tracks in `blocks/column16/cim_row.tcl`, which checks that the switch rows put every net where the list expects it.
 
-`WBL`, `WBLB`, `EN`, `TH` and `THB` cross the row straight on met2 at columns 2, 6, 17, 7 and 14. Columns 1, 3, 4, 8, 18 and 19 hold no met2 of the row's own, for the other three groups' `TH` and `THB` lines. The rails lie on the row's edges, so that the column can stack every other row upside down and share each rail.
+`WBL`, `WBLB`, `EN`, `TH` and `THB` cross the row straight on met2 at columns 2, 6, 17, 7 and 14. `WWL` and `IN` come in on met1 at the left edge, the plates leave on met2 under the units' pads, and `VDD` and `VSS` run on met1 along the top and bottom edges. Columns 1, 3, 4, 8, 18 and 19 hold no met2 of the row's own, for the other three groups' `TH` and `THB` lines. The rails lie on the row's edges, so that the column can stack every other row upside down and share each rail.
 
 `cim_row_mirror` is the row for rows 4 to 11, under a `REF` unit on the left and a `TOP` unit on the right. Every pin but the plates keeps its place. In the plain row `BPR` meets its pad on column 15 and `BP` crosses to column 5. In the mirrored row `BP` meets the `TOP` unit's pad on column 13 and `BPR` crosses to column 5.
 
-## Timing
+### Timing
 
 The datasheet gives the row's wordline pulses as below, and the row's benches apply them.
 
@@ -41,6 +53,48 @@ The datasheet gives the row's wordline pulses as below, and the row's benches ap
 |---|---|---|
 | write pulse, `WWL` high from its rising to its falling 50 % point | 2 ns | `write`, `drive` |
 | read time, `WWL` high from its rising to its falling 50 % point | 2 ns | `read` |
+
+### Benches
+
+Each bench instantiates one row, and sign-off runs it on the extracted row.
+
+| bench | what it applies | figures |
+|---|---|---|
+| `snm` | `WWL` low and both bitlines at `VDD`, a dc sweep of `W` reading `WB` and then of `WB` reading `W`, on the one latch | `hold_snm_mv` by rotated axes, `snm_square_mv` and `snm_method_difference_mv` from `scripts/snm_square.py` |
+| `write` | from a forced `W` = 1 a write of 0 and then of 1, and from a forced `W` = 0 a write of 1 and then of 0, each bitline driven through 1 kOhm | `failed_writes` |
+| `read` | reads of a stored 0 and a stored 1 from precharged, floating bitlines | `read_flips`, `bitline_split_mv` |
+| `drive` | a write of `W` = 1 with `TH` = 1 and then of `W` = 0 with `TH` = 0, each followed by `IN` and `EN` rising, with 19.8 fF for the unit and 1 fF of wiring on each plate | `settle_error_lsb` |
+
+Every bitline carries 24 fF for the other 15 rows, which `benches/write.sp` estimates from the access device's drain and a met2 bitline over the 6.46 um pitch. A write or read is judged 2 ns after `WWL` falls and fails when `W` or `WB` is more than 10 % of `VDD` from its rail.
+
+The `drive` bench reads each plate 3 ns after the edge and takes its value 15 ns after it as final. It counts each row's error dV as if all sixteen rows of a plate erred alike. Such an error moves the plate by 16 dV Cu / (16 Cu + Cp), and 1 LSB is VDD Cu / (16 Cu + Cp), so the error is 16 dV / VDD in LSB, whatever Cp is.
+
+The `snm` deck computes the hold SNM by Seevinck's rotated axes. It rotates both curves by 45 degrees, and the largest distance between them along the new vertical axis in each lobe is the diagonal of that lobe's largest square. `scripts/snm_square.py` reads the same two curves and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
+
+### Results
+
+All figures come from `signoff run signoff/column16.toml` on the extracted row, with 23.45 fF of wiring in `cim_row` and 23.6 fF in `cim_row_mirror`. Each corner runs the same 30 fixed-seed mismatch samples. The benches run on `cim_row`, and the mirrored row differs from it only in the wiring of its plates.
+
+| row | figure | corners | result | bound |
+|---|---|---|---|---|
+| `hold_snm` | least hold SNM by rotated axes | all five | 607.7 mV at ss_hot | at least 300 mV |
+| `snm_methods` | square search minus rotated axes | tt | -0.5 mV to 0 mV | within 5 mV |
+| `write` | failed writes | ss_cold, ff_hot | 0 in every sample | 0 |
+| `read_keep` | reads that flip the cell | ff_cold, ss_hot | 0 in every sample | 0 |
+| `read_split` | least bitline split | ff_cold, ss_hot | 1628.9 mV at ss_hot | at least 100 mV |
+| `drive_settle` | plate error 3 ns after the edge | ss_cold | 0.012 LSB | at most 0.1 LSB |
+
+The hold SNM over the 30 samples of each corner is below.
+
+| corner | least | mean |
+|---|---|---|
+| tt | 656.0 mV | 728.4 mV |
+| ss_cold | 640.3 mV | 707.0 mV |
+| ss_hot | 607.7 mV | 664.3 mV |
+| ff_cold | 691.9 mV | 775.1 mV |
+| ff_hot | 614.8 mV | 689.5 mV |
+
+Every read discharges the bitline of the 0 side fully within the read time, so the split is close to `VDD` at both corners. At ff_cold the low bitline reads -26 mV and the high one 1.982 V at the falling `WWL` edge, which the wordline couples into both bitlines.
 
 ## Cap array
 
@@ -63,7 +117,7 @@ All figures come from `signoff run signoff/column16.toml` on the extracted array
 |---|---|---|---|---|
 | `top_parasitic` | Cp of `TOP` | all five | 8.01 fF | at most 14 fF |
 | `ref_parasitic` | Cp of `REF` | all five | 7.98 fF | at most 14 fF |
-| `plate_match` | `TOP` total against `REF` total | all five | 0.010 % to 0.014 % | within 0.5 % |
+| `plate_match` | `TOP` total against `REF` total | all five | 0.009 % to 0.012 % | within 0.5 % |
 | `inl_reference_match` | bench against `scripts/inl_reference.py` | tt | 0.0000 LSB | at most 0.1 LSB |
 
 `cap_transfer` drives the extracted array's bottom plates from ideal sources, 0 to 16 rows at once, and prints `V(TOP)` for each k. `scripts/inl_reference.py` reads the same extracted netlist and computes `V(TOP)` by charge conservation from the kit's unit model and the extracted capacitances. The two agree to within the 0.005 mV that ngspice prints. On the netlist of that run the script gives a full-scale `V(TOP)` of 1757.0 mV at tt, a gain error of -2.4 %, and an INL of the array alone of 0.008 LSB. At cap low and 1.98 V the gain error is -2.8 %. That leaves room within the 5 % of the `gain_error` row for the rows' wiring and switches, but not for the comparator's gate, as finding D6 of the design review shows.
@@ -79,73 +133,6 @@ We measured Cp and the plate match with `signoff sim` of the `cap_array` bench a
 | the map above, crossings shared in turn, met4 on the track and contact only | 8.01 fF | 7.98 fF | 0.012 % |
 
 In the alternating map the two plates cross in each of the fifteen gaps, and each crossing couples about 0.6 fF of `TOP` to `REF`. The map above keeps two crossings and meets the 14 fF rows with room for the row's wiring.
-
-## `cim_row`
-
-`cim_row` is one row of the column, with its schematic in `blocks/column16/cim_row.spice`. A 6T latch, `latch6t`, holds the row's weight on `W` and `WB`, and `cim_drive` drives the bottom plates of the row's two units. `W` and `WB` are pins of the row as well, so that a bench can force the latch and read it.
-
-| part | devices | W/L (um) |
-|---|---|---|
-| access devices, `WBL` to `W` and `WB` to `WBLB`, gated by `WWL` | 2 n | 0.42/0.15 |
-| latch pull-downs | 2 n | 0.84/0.15 |
-| latch pull-ups | 2 p | 0.42/0.15 |
-| two inverters buffering `IN`, two buffering `EN` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
-| transmission gates onto `BP` and `BPR` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
-| off devices on `INB` and `ENB` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
-
-| port | direction | function |
-|---|---|---|
-| `WWL` | input | high joins the latch to the bitlines, for a write or a read |
-| `WBL`, `WBLB` | inout | bitlines of `W` and `WB` |
-| `IN` | input | the row's input wordline |
-| `EN` | input | the reference enable |
-| `TH`, `THB` | input | the threshold bit of the row's reference group, and its inverse |
-| `BP` | output | bottom plate of the row's `TOP` unit, the buffered `IN` when `W` is 1 and `VSS` when it is 0 |
-| `BPR` | output | bottom plate of the row's `REF` unit, the buffered `EN` when `TH` is 1 and `VSS` when it is 0 |
-| `W`, `WB` | inout | the latch's storage nodes, for benches |
-| `VDD`, `VSS` | supply | 1.8 V nominal |
-
-### Operation
-
-The latch holds its weight with `WWL` low and both bitlines at `VDD`. A write drives `WBL` low to store 0 or `WBLB` low to store 1 and raises `WWL` for the write pulse. A read precharges both bitlines to `VDD`, lets them float and raises `WWL` for the read time, and the side that holds 0 discharges its bitline. At the wordline edge `IN` rises and `BP` follows it through the transmission gate that `W` opens, and `EN` rises and `BPR` follows it where `TH` is 1.
-
-### Benches
-
-Each bench instantiates one row, so that the same decks will run on the extracted row.
-
-| bench | what it applies | figures |
-|---|---|---|
-| `snm` | `WWL` low and both bitlines at `VDD`, a dc sweep of `W` reading `WB` and then of `WB` reading `W`, on the one latch | `hold_snm_mv` by rotated axes, `snm_square_mv` and `snm_method_difference_mv` from `scripts/snm_square.py` |
-| `write` | from a forced `W` = 1 a write of 0 and then of 1, and from a forced `W` = 0 a write of 1 and then of 0, each bitline driven through 1 kOhm | `failed_writes` |
-| `read` | reads of a stored 0 and a stored 1 from precharged, floating bitlines | `read_flips`, `bitline_split_mv` |
-| `drive` | a write of `W` = 1 with `TH` = 1 and then of `W` = 0 with `TH` = 0, each followed by `IN` and `EN` rising, with 19.8 fF for the unit and 1 fF of wiring on each plate | `settle_error_lsb` |
-
-Every bitline carries 24 fF for the other 15 rows, which `benches/write.sp` estimates from the access device's drain and a met2 bitline over the 6.46 um pitch. A write or read is judged 2 ns after `WWL` falls and fails when `W` or `WB` is more than 10 % of `VDD` from its rail.
-
-The `drive` bench reads each plate 3 ns after the edge and takes its value 15 ns after it as final. It counts each row's error dV as if all sixteen rows of a plate erred alike. Such an error moves the plate by 16 dV Cu / (16 Cu + Cp), and 1 LSB is VDD Cu / (16 Cu + Cp), so the error is 16 dV / VDD in LSB, whatever Cp is.
-
-The `snm` deck computes the hold SNM by Seevinck's rotated axes. It rotates both curves by 45 degrees, and the largest distance between them along the new vertical axis in each lobe is the diagonal of that lobe's largest square. `scripts/snm_square.py` reads the same two curves and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
-
-### Schematic figures
-
-We ran each bench with `signoff sim signoff/column16.toml BENCH --corner CORNER --schematic --samples 30`, on the schematic, since the row has no layout yet. Each corner ran 30 fixed-seed mismatch samples, and `drive` also ran without mismatch, since its row takes no samples. The rows stay pending until the extracted row runs.
-
-| row | figure | corner | result | bound |
-|---|---|---|---|---|
-| `hold_snm` | least hold SNM of 30 samples | tt | 656.5 mV | at least 300 mV |
-| `hold_snm` | least hold SNM of 30 samples | ss_cold | 629.3 mV | at least 300 mV |
-| `hold_snm` | least hold SNM of 30 samples | ss_hot | 613.0 mV | at least 300 mV |
-| `hold_snm` | least hold SNM of 30 samples | ff_cold | 684.2 mV | at least 300 mV |
-| `hold_snm` | least hold SNM of 30 samples | ff_hot | 638.9 mV | at least 300 mV |
-| `snm_methods` | square search less rotated axes, 30 samples | tt | -0.5 mV to 0.0 mV | within 5 mV |
-| `write` | failed writes, 30 samples | ss_cold, ff_hot | 0 | 0 |
-| `read_keep` | reads that lost the cell's value, 30 samples | ff_cold, ss_hot | 0 | 0 |
-| `read_split` | least bitline split of 30 samples | ff_cold | 1997.7 mV | at least 100 mV |
-| `read_split` | least bitline split of 30 samples | ss_hot | 1632.9 mV | at least 100 mV |
-| `drive_settle` | settle error without mismatch | ss_cold | 0.0013 LSB | at most 0.1 LSB |
-| `drive_settle` | largest settle error of 30 samples | ss_cold | 0.0019 LSB | at most 0.1 LSB |
-
-Every row meets its bound on the schematic. The two SNM methods also differ by -0.5 mV to 0.0 mV at the other four corners, where the row does not apply. In every read the bitline of the side that holds 0 is within 14 mV of `VSS` at the end of the read time, so the split is about the whole supply and the 100 mV bound leaves a wide margin. The plates are within 0.2 mV of their final values 3 ns after the edge.
 
 ## Tail mirror at rest
 

@@ -9,14 +9,23 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 REFERENCES = diffpair:diffpair diffpair_w1:diffpair mirror:mirror cascode:cascode crosspair_n:crosspair crosspair_p:crosspair \
 	switch:switch rowdrive:switch dummy:dummy decap:decap mimarray:mimarray
 CELLS = $(foreach pair,$(REFERENCES),$(firstword $(subst :, ,$(pair))))
+# Sweep sets that build, as cell:primitive, with their sources in tests/cases/sweep/. Their views go to build/sweep/,
+# since [[rebuilt]] fails on any view in build/lef/ or build/pins/ that has no committed copy.
+SWEEP = sweep_diffpair_n_abba:diffpair sweep_diffpair_n_abab_fine:diffpair sweep_diffpair_p_cc:diffpair \
+	sweep_mirror_n_abba:mirror sweep_mirror_n_cc_unequal:mirror sweep_mirror_p_cc:mirror sweep_mirror_p_abab:mirror \
+	sweep_cascode_n_abab:cascode sweep_cascode_p_abba:cascode sweep_crosspair_n_cc:crosspair sweep_crosspair_p_abab:crosspair \
+	sweep_decap_n:decap sweep_decap_p:decap sweep_dummy_n:dummy sweep_dummy_p:dummy sweep_switch_broken:switch \
+	sweep_mimarray:mimarray
+SWEEP_CELLS = $(foreach pair,$(SWEEP),$(firstword $(subst :, ,$(pair))))
 # Blocks as folder/cell under blocks/, each with its generator script and schematic
 BLOCKS = column16/strongarm column16/cap_array column16/cim_row column16/cim_row_mirror
 BLOCK_CELLS = $(notdir $(BLOCKS))
 block_of = $(filter %/$(1),$(BLOCKS))
-primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES))))
+primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES) $(SWEEP))))
 LIBRARY = $(wildcard lib/stenmag/*.tcl) tech/sky130/rules.tcl tech/sky130/kit.tcl $(wildcard tech/sky130/leaf/*.mag) \
 	scripts/build_primitive.tcl scripts/build_block.tcl
-VIEWS = $(foreach cell,$(CELLS) $(BLOCK_CELLS),build/views/$(cell))
+VIEWS = $(foreach cell,$(CELLS) $(BLOCK_CELLS) $(SWEEP_CELLS),build/views/$(cell))
+LAYOUTS = $(foreach cell,$(CELLS) $(BLOCK_CELLS),build/mag/$(cell).mag) $(foreach cell,$(SWEEP_CELLS),build/sweep/mag/$(cell).mag)
 
 .PHONY: all views primitives unit check signoff density comparator-stats test clean
 .DELETE_ON_ERROR:
@@ -41,6 +50,17 @@ build/views/%: primitives/$$(call primitive_of,$$*)/$$*.spice primitives/$$(call
 	@touch $@
 	@echo "built $*"
 
+# A sweep set is built as a reference is, from tests/cases/sweep/ into build/sweep/.
+$(foreach cell,$(SWEEP_CELLS),build/views/$(cell)): build/views/%: tests/cases/sweep/%.spice tests/cases/sweep/%.params.tcl $(LIBRARY)
+	@mkdir -p build/views build/log
+	@STENMAG_PRIMITIVE=$(call primitive_of,$*) STENMAG_CELL=$* STENMAG_SOURCE=tests/cases/sweep STENMAG_BUILD=build/sweep \
+		$(MAGIC) scripts/build_primitive.tcl > build/log/$*.log 2>&1 \
+		|| { tail -n 20 build/log/$*.log; echo "make: building $* failed, see build/log/$*.log"; exit 1; }
+	@for view in gds/$*.gds lef/$*.lef spice/$*.spice pins/$*.pins mag/$*.mag; do \
+		test -s build/sweep/$$view || { echo "make: $* wrote no build/sweep/$$view"; exit 1; }; done
+	@touch $@
+	@echo "built $*"
+
 # A block's Magic run builds its primitives from the block's schematic, places and routes them, and writes its views.
 $(foreach cell,$(BLOCK_CELLS),build/views/$(cell)): build/views/%: blocks/$$(call block_of,$$*).tcl blocks/$$(call block_of,$$*).spice $(LIBRARY)
 	@mkdir -p build/views build/log
@@ -61,8 +81,8 @@ ROW_CELLS = cim_row cim_row_mirror
 check: views
 	@TIMEFORMAT='step layout checks: %0R s'; time { status=0; \
 		for check in grid centroid dummies rings; do \
-			cells="$(foreach cell,$(CELLS) $(BLOCK_CELLS),build/mag/$(cell).mag)"; \
-			[ $$check = dummies ] && cells="$(foreach cell,$(filter-out $(ROW_CELLS),$(CELLS) $(BLOCK_CELLS)),build/mag/$(cell).mag)"; \
+			cells="$(LAYOUTS)"; \
+			[ $$check = dummies ] && cells="$(filter-out $(foreach cell,$(ROW_CELLS),build/mag/$(cell).mag),$(LAYOUTS))"; \
 			tclsh checks/$$check.tcl $$cells || status=1; done; \
 		tclsh checks/dummies.tcl $(foreach cell,$(ROW_CELLS),build/mag/$(cell).mag) \
 			|| echo "dummies: $(ROW_CELLS) stay open in signoff/pending"; \

@@ -3,11 +3,24 @@ if {[catch {
     set root [pwd]
     lappend auto_path [file join $root lib]
     package require stenmag
-    addpath [file join $root tech sky130 leaf]
-    addpath [file join $root build mag]
+
+    # Keep file locking off. A leaf that a parallel run holds locked opens read-only, cannot be stretched
+    # to size, and the cell is then saved without its devices while the run still succeeds.
+    locking disable
+
+    # Sources and views default to primitives/PRIMITIVE/ and build/
     set primitive $env(STENMAG_PRIMITIVE)
     set cellname $env(STENMAG_CELL)
     set folder [file join $root primitives $primitive]
+    if {[info exists env(STENMAG_SOURCE)]} {
+        set folder [file join $root $env(STENMAG_SOURCE)]
+    }
+    if {[info exists env(STENMAG_BUILD)]} {
+        set stenmag::build [file join $root $env(STENMAG_BUILD)]
+    }
+    addpath [file join $root tech sky130 leaf]
+    addpath [file join $stenmag::build mag]
+
     set params [source [file join $folder $cellname.params.tcl]]
     set pins [stenmag::primitive $primitive $cellname $params [file join $folder $cellname.spice]]
     stenmag::export $cellname $pins

@@ -1,0 +1,11 @@
+* Written by scripts/sweep_cases.tcl from its table of sets
+.subckt sweep_cascode_n_abab D G1 G2 S VSS
+XA1 X G1 S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XA2 X G1 S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XA3 X G1 S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XA4 X G1 S VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB1 D G2 X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB2 D G2 X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB3 D G2 X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+XB4 D G2 X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
+.ends

@@ -1,0 +1,19 @@
+* Written by scripts/sweep_cases.tcl from its table of sets
+.subckt sweep_mirror_n_cc_unequal REF OUT VSS
+XA1 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA2 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA3 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XA4 REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB1 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB2 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB3 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB4 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB5 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB6 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB7 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB8 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB9 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB10 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB11 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+XB12 OUT REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+.ends

@@ -1,0 +1,2 @@
+# Written by scripts/sweep_cases.tcl from its table of sets
+dict create device pfet_01v8 w 0.84 l 0.5 units 2 fingers 2 pattern cc dummies 1 ring n

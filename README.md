@@ -32,7 +32,7 @@ The project needs Magic, netgen, KLayout, ngspice, Python 3 with numpy for `scri
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `lef/`, `pins/` | committed LEF and pin lists, compared with each rebuild |
 | `tests/` | the test runner, its tests and their cases |
-| `scripts/` | Magic build scripts, the density table, the comparator statistics, the charge reference of the cap array and the square search of the row's butterfly |
+| `scripts/` | Magic build scripts, the density table, the comparator statistics, the charge reference of the cap array, the square search of the row's butterfly and the writer of the sweep's parameter sets |
 | `doc/` | design notes, the design review table and datasheets (`primitives.md`, `diffpair.md`, `strongarm.md`) |
 
 ## Using the package

@@ -179,3 +179,51 @@ The column's `cap_array` is a MiM array of 16 rows, described in `doc/column16.m
 - A cross-coupled pair may have a source for each device, as the StrongARM's n pair does. Its matched nets are the two drains.
 - The switch takes no ring, since a ring round mixed n and p rows would tie only one of the bodies.
 - The unit leaf is one finger pair, so a unit holds an even number of fingers.
+
+## Sweep
+
+We keep 26 fixed parameter sets in `tests/cases/sweep/`, each a params file and a subcircuit, so that every run judges the library on more than the reference instances. Each set is named `sweep_PRIMITIVE_DEVICE` and then what it adds. 17 of them build and 9 are refused.
+
+The sets cover every primitive, nfet and pfet for each primitive that takes a device, each pattern with each device type, and widths from 0.42 um to 2.5 um at lengths from 0.15 um to 2.5 um. `sweep_diffpair_n_abab_fine` has W 0.425 um beside the 0.42 um of `sweep_diffpair_n_abba`, and `sweep_mirror_n_cc_unequal` is a 2:6 `cc` mirror. `sweep_switch_broken` has rows of nine fingers that carry three paths with no net in common, so each row breaks its diffusion twice.
+
+- `scripts/sweep_cases.tcl` writes the params and subcircuits of every set but the two switches from its table. The two switch sets are written by hand.
+- The sets that build form the Makefile's `SWEEP` list. `make views` builds each in its own Magic run into `build/sweep/`, `make check` runs the four layout checks on them, and `signoff run signoff/primitives.toml` judges them in DRC, LVS, PEX and LEF.
+- Their views stay out of `build/lef/` and `build/pins/`, where the rebuilt check fails on any file without a committed copy. The lef check judges each sweep cell's LEF as it is built, and none of their views is committed.
+- A refused set has a file `NAME.refused` beside it that holds its exact error. `tests/sweep.magic.tcl` runs each through `stenmag::primitive` and checks the error, and that no view of the cell was written.
+- `tests/sweep.test.tcl` checks that every set is either refused or in both `SWEEP` and the sign-off cells, that the generated files are the script's output, and that each sized leaf a built cell places carries the size that its params ask for.
+
+| set | params | sign-off and layout checks |
+|---|---|---|
+| `sweep_diffpair_n_abba` | nfet, W 0.42 L 0.15, 2 units of 2 fingers, `ABBA`, ring p | pass |
+| `sweep_diffpair_n_abab_fine` | nfet, W 0.425 L 0.15, 2 units of 2 fingers, `ABAB`, ring p | pass |
+| `sweep_diffpair_p_cc` | pfet, W 1.0 L 0.5, 2 units of 4 fingers, `cc`, 2 dummies, ring n | pass |
+| `sweep_mirror_n_abba` | nfet, W 2.5 L 1.0, units 1 and 2, `ABBA`, ring p | pass |
+| `sweep_mirror_n_cc_unequal` | nfet, W 0.5 L 0.5, units 2 and 6, `cc`, ring p | pass |
+| `sweep_mirror_p_cc` | pfet, W 0.84 L 0.5, 2 units each, `cc`, ring n | pass |
+| `sweep_mirror_p_abab` | pfet, W 1.5 L 0.15, units 2 and 4, `ABAB`, ring n | pass |
+| `sweep_cascode_n_abab` | nfet, W 1.0 L 0.5, 2 units each, `ABAB`, ring p | pass |
+| `sweep_cascode_p_abba` | pfet, W 0.42 L 2.0, 2 units each, `ABBA`, ring n | pass |
+| `sweep_crosspair_n_cc` | nfet, W 0.84 L 0.15, 2 units each, `cc`, ring p | pass |
+| `sweep_crosspair_p_abab` | pfet, W 2.0 L 0.15, 2 units each, `ABAB`, ring n | pass |
+| `sweep_decap_n` | nfet, W 2.5 L 2.5, 2 units of 2 fingers, ring p | pass |
+| `sweep_decap_p` | pfet, W 1.0 L 1.0, 2 units of 4 fingers, ring n | pass |
+| `sweep_dummy_n` | nfet, W 0.42 L 0.15, 2 leaves, ring p | PEX fails as on `dummy`, the rest pass |
+| `sweep_dummy_p` | pfet, W 1.0 L 0.5, 3 leaves, ring none | pass |
+| `sweep_switch_broken` | wn 0.42, wp 0.84, L 0.15, 1 dummy finger, 9 fingers a row | pass |
+| `sweep_mimarray` | 3.0 um units, 4 rows of 2 columns, `cc`, 1 dummy row at each end | pass |
+
+`sweep_dummy_n`, like `dummy`, has the substrate-tied body as its only net. `sweep_dummy_p`, whose body is its n-well, passes PEX.
+
+| refused set | what it asks for |
+|---|---|
+| `sweep_mirror_n_cc_odd` | `cc` with units 1 and 3 |
+| `sweep_diffpair_n_abba_odd` | `ABBA` with units 3 and 3 |
+| `sweep_crosspair_n_abab_odd` | `ABAB` with units 3 and 3 |
+| `sweep_cascode_p_unknown_key` | the unknown key `spacing` |
+| `sweep_decap_p_wrong_ring` | a pfet decap in ring p |
+| `sweep_decap_n_long_row` | a row of 31.28 um with ring none |
+| `sweep_diffpair_p_off_grid` | W 0.4225 um, off the 5 nm grid |
+| `sweep_mimarray_narrow` | MiM units of 2.5 um |
+| `sweep_switch_open_end` | an n row that ends on a device where the params ask for a dummy finger |
+
+`scripts/build_primitive.tcl` turns Magic's file locking off. With locking on, a run that loads a leaf which another parallel run holds opens it read-only, cannot stretch it, and saves the cell without its devices while the build still succeeds. Under `make -j4 views` this left the reference `mirror` and `diffpair_w1` without devices, which LVS caught.

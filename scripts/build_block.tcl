@@ -3,6 +3,11 @@ if {[catch {
     set root [pwd]
     lappend auto_path [file join $root lib]
     package require stenmag
+
+    # Keep file locking off. A leaf that a parallel run holds locked opens read-only, cannot be stretched
+    # to size, and the cell is then saved without its devices while the run still succeeds.
+    locking disable
+
     addpath [file join $root tech sky130 leaf]
     addpath [file join $root build mag]
     set cellname [file tail $env(STENMAG_BLOCK)]

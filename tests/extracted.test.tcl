@@ -32,29 +32,33 @@ proc devices_of {path cellname} {
     return $devices
 }
 
-# DUMMY ROW
+# DUMMY ROWS
 # The sign-off pex check cannot judge a cell whose one net is the body, so the build's own extraction stands in.
-set path [file join $root build spice dummy.spice]
-if {[catch {devices_of $path dummy} instances]} {
-    report extracted/dummy_read 0 $instances
-} else {
-    report extracted/dummy_leaves [expr {[llength $instances] == 4}] "[llength $instances] dummy leaves, 4 wanted"
+proc dummy_row {name path leaves} {
+    if {[catch {devices_of $path $name} instances]} {
+        report extracted/${name}_read 0 $instances
+        return
+    }
+    report extracted/${name}_leaves [expr {[llength $instances] == $leaves}] "[llength $instances] dummy leaves, $leaves wanted"
     set stray {}
     foreach instance $instances {
-        lassign $instance name nets model
+        lassign $instance instance_name nets model
         foreach net $nets {
             if {$net ne "VSS"} {
-                lappend stray "$name $net"
+                lappend stray "$instance_name $net"
             }
         }
     }
-    report extracted/dummy_all_on_body [expr {$stray eq {}}] "terminals off VSS: $stray"
+    report extracted/${name}_all_on_body [expr {$stray eq {}}] "terminals off VSS: $stray"
     if {[catch {devices_of $path [lindex [lindex $instances 0] 2]} fingers]} {
-        report extracted/dummy_fingers 0 $fingers
+        report extracted/${name}_fingers 0 $fingers
     } else {
-        report extracted/dummy_fingers [expr {[llength $fingers] == 2}] "[llength $fingers] fingers in each leaf, 2 wanted"
+        report extracted/${name}_fingers [expr {[llength $fingers] == 2}] "[llength $fingers] fingers in each leaf, 2 wanted"
     }
 }
+
+dummy_row dummy [file join $root build spice dummy.spice] 4
+dummy_row sweep_dummy_n [file join $root build sweep spice sweep_dummy_n.spice] 2
 
 refuses extracted/missing "*couldn?t open*" {devices_of [file join $cases no_such.spice] dummy}
 refuses extracted/wrong_cell "no subcircuit dummy in *" {devices_of [file join $cases subckt_garbled.spice] dummy}

@@ -75,10 +75,13 @@ $(foreach cell,$(BLOCK_CELLS),build/views/$(cell)): build/views/%: blocks/$$(cal
 unit: views
 	@TIMEFORMAT='step unit tests: %0R s'; time bash tests/run
 
+# The rows share their rails with the rows above and below, so their area goal is held to their boundary.
+ROW_CELLS = cim_row cim_row_mirror
 check: views
 	@TIMEFORMAT='step layout checks: %0R s'; time { status=0; \
 		for check in grid centroid dummies rings; do \
 			tclsh checks/$$check.tcl $(LAYOUTS) || status=1; done; \
+		tclsh checks/footprint.tcl signoff/column16.toml $(foreach cell,$(ROW_CELLS),build/mag/$(cell).mag) || status=1; \
 		exit $$status; }
 
 signoff: views

@@ -1,0 +1,3 @@
+[[goal]]
+figure = "footprint_clean.area_um2"
+max = half

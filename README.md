@@ -9,7 +9,7 @@ stenmag is a Tcl package that runs inside Magic 8.3. It tiles hand-drawn sky130 
 | `make` | builds every primitive's layout and views into `build/` |
 | `make test` | runs every test in `tests/`, the layout checks and both sign-off runs |
 
-`make check` runs only the four layout checks of `checks/` on every built primitive, `make density` prints the density table of `doc/primitives.md`, and `make comparator-stats` runs the comparator's offset and delay over 60 mismatch samples and writes its table into `doc/strongarm.md`, which takes about half an hour.
+`make check` runs only the four layout checks of `checks/` on every built primitive and block, and the footprint check on the two row cells, `make density` prints the density table of `doc/primitives.md`, and `make comparator-stats` runs the comparator's offset and delay over 60 mismatch samples and writes its table into `doc/strongarm.md`, which takes about half an hour.
 
 The test runner ends with a line `N passed, N failed, N listed misses`. A listed miss is a test case that still fails and stays in, named in `tests/misses` with the reason it fails. The runner prints it as a miss and does not fail on it, and it stays there until the check or the design catches the case.
 
@@ -25,7 +25,7 @@ The project needs Magic, netgen, KLayout, ngspice, Python 3 with numpy for `scri
 |---|---|
 | `lib/stenmag/` | the package: grid, leaf, place, ring, route, build, export |
 | `tech/sky130/` | the rules dict and the hand-drawn leaf cells |
-| `checks/` | the grid, centroid, dummies and rings checks, in plain Tcl |
+| `checks/` | the grid, centroid, dummies, rings and footprint checks, in plain Tcl |
 | `primitives/` | one folder for each reference instance, with its params and SPICE subcircuit |
 | `blocks/` | each block's schematic and the Tcl script that builds its primitives, places them and routes them |
 | `benches/` | ngspice decks for sign-off and characterisation |

@@ -43,6 +43,8 @@ The row is 20 by 19 placement steps, 9.2 um by 6.46 um. The latch leaf takes the
 
 `WBL`, `WBLB`, `EN`, `TH` and `THB` cross the row straight on met2 at columns 2, 6, 17, 7 and 14. `WWL` and `IN` come in on met1 at the left edge, the plates leave on met2 under the units' pads, and `VDD` and `VSS` run on met1 along the top and bottom edges. Columns 1, 3, 4, 8, 18 and 19 hold no met2 of the row's own, for the other three groups' `TH` and `THB` lines. The rails lie on the row's edges, so that the column can stack every other row upside down and share each rail.
 
+Since the rails and their contacts stand half outside the boundary, the drawn extent of either row is 9.2 um by 6.78 um, 62.38 um2, and the area figure of sign-off, which reads the drawn extent, misses the row's goal. A row takes its boundary in the column, because the rows above and below share those halves. `checks/footprint.tcl`, run by `make check` on both rows, holds the boundary to the row's area goal in `signoff/column16.toml` and fails any shape that crosses the left or right edge, or crosses the top or bottom edge where the row's own shapes of its layer do not mirror the part outside. A flipped neighbour's copy of that part then lies on the row's own metal. The check judges each row against itself, so a plain row under a mirrored one relies on both having the same edges, and every shape within 0.2 um of either edge is the same in both rows.
+
 `cim_row_mirror` is the row for rows 4 to 11, under a `REF` unit on the left and a `TOP` unit on the right. Every pin but the plates keeps its place. In the plain row `BPR` meets its pad on column 15 and `BP` crosses to column 5. In the mirrored row `BP` meets the `TOP` unit's pad on column 13 and `BPR` crosses to column 5.
 
 ### Timing

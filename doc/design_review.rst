@@ -96,7 +96,7 @@ The plan's second round of review found three faults in the changed plan. We ent
      - On a 0.46 um by 0.34 um grid, the plan's row of 8.96 um by 6.7 um is 19.48 by 19.71 steps and its MiM pitch 9.74 steps, so the grid check fails at every row above row 0 and a mirrored row moves its pins off their tracks. 8.96 um by 6.7 um is also 60.03 um2, over the row's own 60 um2.
      - high
      - The row is 20 by 19 steps, 9.2 um by 6.46 um, and the MiM units sit 4.6 um apart in x and one row pitch apart in y.
-     - The ``grid`` check passes on ``cim_row``, ``cim_row_mirror`` and ``cap_array`` in every CI run, and both rows pass DRC, LVS, PEX and LEF at 9.2 um by 6.46 um with every pin but the plates in the same place. The ``cim_row.area_um2`` goal reads the drawn extent with the shared half rails, 62.4 um2, and stays pending.
+     - The ``grid`` check passes on ``cim_row``, ``cim_row_mirror`` and ``cap_array`` in every CI run, and both rows pass DRC, LVS, PEX and LEF at 9.2 um by 6.46 um with every pin but the plates in the same place. The ``cim_row.area_um2`` goal of sign-off reads the drawn extent with the shared half rails, 62.4 um2, and stays pending as a tool row, while ``checks/footprint.tcl`` holds the 59.43 um2 boundary of both rows to it in every CI run.
      - yes
 
    * - 12

@@ -326,27 +326,11 @@ proc checks::nets {cell} {
             if {![dict exists $planes $layer]} {
                 continue
             }
-            set label_planes [dict get $planes $layer]
-            set under {}
-            dict for {type rects} [dict get $child layers] {
-                if {![dict exists $planes $type]} {
-                    continue
-                }
-                foreach rect $rects {
-                    set shape [list [dict get $planes $type] {*}$rect]
-                    if {[touches $shape $label_planes $x1 $y1 $x2 $y2]} {
-                        lappend under $shape
-                    }
-                }
-            }
-            if {$under eq {}} {
-                set under [list [list $label_planes $x1 $y1 $x2 $y2]]
-            }
             set key $instance,$text
             if {![dict exists $pins $key]} {
                 dict set pins $key {}
             }
-            foreach piece $under {
+            foreach piece [label_pieces $child $label] {
                 set placed [list [lindex $piece 0] {*}[place [dict get $use transform] [lrange $piece 1 4]]]
                 foreach shape $shapes id $net {
                     if {[meet $placed $shape]} {
@@ -357,6 +341,29 @@ proc checks::nets {cell} {
         }
     }
     return [dict create shapes $shapes net $net names $names pins $pins]
+}
+
+# A port label stands on the leaf's own shapes under it, or on itself where no shape lies under it
+proc checks::label_pieces {leaf label} {
+    set planes [stenmag::kit planes]
+    lassign $label layer x1 y1 x2 y2 text
+    set label_planes [dict get $planes $layer]
+    set under {}
+    dict for {type rects} [dict get $leaf layers] {
+        if {![dict exists $planes $type]} {
+            continue
+        }
+        foreach rect $rects {
+            set shape [list [dict get $planes $type] {*}$rect]
+            if {[touches $shape $label_planes $x1 $y1 $x2 $y2]} {
+                lappend under $shape
+            }
+        }
+    }
+    if {$under eq {}} {
+        set under [list [list $label_planes $x1 $y1 $x2 $y2]]
+    }
+    return $under
 }
 
 # Whether two shapes share a plane and an edge of some length or an area
@@ -424,23 +431,7 @@ proc checks::port_nets {flat leaf port transform} {
         if {$text ne $port || ![dict exists $planes $layer]} {
             continue
         }
-        set label_planes [dict get $planes $layer]
-        set under {}
-        dict for {type rects} [dict get $leaf layers] {
-            if {![dict exists $planes $type]} {
-                continue
-            }
-            foreach rect $rects {
-                set shape [list [dict get $planes $type] {*}$rect]
-                if {[touches $shape $label_planes $x1 $y1 $x2 $y2]} {
-                    lappend under $shape
-                }
-            }
-        }
-        if {$under eq {}} {
-            set under [list [list $label_planes $x1 $y1 $x2 $y2]]
-        }
-        foreach piece $under {
+        foreach piece [label_pieces $leaf $label] {
             set placed [list [lindex $piece 0] {*}[place $transform [lrange $piece 1 4]]]
             foreach shape [dict get $flat shapes] id [dict get $flat net] {
                 if {[meet $placed $shape]} {

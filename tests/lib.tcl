@@ -32,6 +32,13 @@ proc gives {name expected script} {
     }
 }
 
+proc read_text {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 proc read_dict {path} {
     set fd [open $path]
     set text [read $fd]

@@ -5,13 +5,6 @@ addpath [file join $root tech sky130 leaf]
 addpath [file join $stenmag::build mag]
 set folder [file join $cases sweep]
 
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # REFUSED SETS
 # Each NAME.refused holds the one error that the set must give, and no view of the cell may be written.
 foreach path [lsort [glob -directory $folder *.refused]] {

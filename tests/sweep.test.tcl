@@ -1,13 +1,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 set folder [file join $cases sweep]
 
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # LISTS
 # The Makefile's SWEEP as cell primitive pairs, and the cells that the primitives run signs off
 set makefile [string map [list \\\n { }] [read_text [file join $root Makefile]]]

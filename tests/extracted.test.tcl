@@ -2,9 +2,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # Read the devices of one subcircuit of a flat ext2spice netlist as {name nets model}
 proc devices_of {path cellname} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [read_text $path]
     regsub -all {\n\+} $text { } text
     set inside 0
     set devices {}

@@ -40,8 +40,5 @@ proc read_text {path} {
 }
 
 proc read_dict {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return [dict create {*}$text]
+    return [dict create {*}[read_text $path]]
 }

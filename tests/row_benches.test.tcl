@@ -9,9 +9,7 @@ proc bench {deck row figures} {
     set folder [file join $runs $row]
     file delete -force $folder
     file mkdir $folder
-    set fd [open [file join $root benches $deck.sp]]
-    set body [lrange [split [read $fd] \n] 1 end]
-    close $fd
+    set body [lrange [split [read_text [file join $root benches $deck.sp]] \n] 1 end]
     set fd [open [file join $folder deck.sp] w]
     puts $fd "$deck on $row\n.param vdd=1\n.include [file join $here $row.spice]\n[join $body \n]"
     close $fd

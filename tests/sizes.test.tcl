@@ -44,9 +44,7 @@ proc extracted {folder cellname} {
     if {![file exists $path]} {
         return "no extracted netlist"
     }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [read_text $path]
     return [lsort -unique [regexp -all -inline {w=\S+ l=\S+} $text]]
 }
 
@@ -80,9 +78,7 @@ set here [pwd]
 cd $root
 catch {exec signoff run tests/cases/sizes/sizes.toml --only lvs -v > $log 2>@1}
 cd $here
-set fd [open $log]
-set text [read $fd]
-close $fd
+set text [read_text $log]
 foreach cellname {session_base session_wider session_longer builds_base builds_wider builds_longer} {
     report sizes/${cellname}_lvs [regexp -line "^\\s+pass $cellname\\M" $text] "see $log"
 }

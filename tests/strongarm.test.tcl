@@ -64,12 +64,6 @@ gives strongarm/table_row "| offset at m = 2 (mV) | tt | 0.50 | 3.39 | -3.50 | 4
     set row [dict merge [comparator_stats::summary {2.5 -1.0 4.0 -3.5}] {label {offset at m = 2} unit mV decimals 2 corner tt}]
     lindex [split [comparator_stats::table [list $row]] \n] 2
 }
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
 set begin $comparator_stats::begin
 set end $comparator_stats::end
 gives strongarm/replace_marked "# Note\n\nText before the marks.\n\n$begin\nA new table.\n$end\n\nText after the marks.\n" {

@@ -137,7 +137,8 @@ proc checks::hierarchy {top} {
 }
 
 # BLOCKS
-# A block is judged through the primitives it places, each once, with the subcell's name on each problem.
+# A block is judged through the primitives it places, each once, by the judge command prefix, with the
+# subcell's name on each problem.
 proc checks::each_primitive {top judge} {
     set problems {}
     set found 0
@@ -146,7 +147,7 @@ proc checks::each_primitive {top judge} {
             continue
         }
         incr found
-        foreach problem [$judge $cell] {
+        foreach problem [{*}$judge $cell] {
             lappend problems "subcell [dict get $cell name]: $problem"
         }
     }

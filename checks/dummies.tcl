@@ -103,9 +103,7 @@ proc off_in_block {top block} {
 # its body.
 proc judge {top} {
     if {[dict exists [dict get $top properties] stenmag_block]} {
-        # each_primitive hands the judge the primitive alone, so an alias carries the block along.
-        interp alias {} judge_in_block {} judge_rows $top
-        return [checks::each_primitive $top judge_in_block]
+        return [checks::each_primitive $top [list judge_rows $top]]
     }
     return [judge_rows {} $top]
 }

@@ -4,8 +4,8 @@ if {[catch {
     lappend auto_path [file join $root lib]
     package require stenmag
 
-    # Keep file locking off. A leaf that a parallel run holds locked opens read-only, cannot be stretched
-    # to size, and the cell is then saved without its devices while the run still succeeds.
+    # Keep file locking off. A leaf that a parallel run holds locked opens read-only, and stenmag refuses
+    # to size it, so parallel builds would fail.
     locking disable
 
     # Sources and views default to primitives/PRIMITIVE/ and build/

@@ -53,6 +53,15 @@ refuses sizing/collision_on_disk "diffpair d: the sized leaf * is already drawn 
     stenmag::leaf_sized unit_nfet 0.6 0.5 "diffpair d"
 }
 
+# A LEAF OPENED READ-ONLY
+load unit_nfet -silent
+cellname writeable unit_nfet false
+refuses sizing/read_only_refused "diffpair d: the leaf unit_nfet opened read-only, so it cannot be stretched to w 0.7 l 0.5" {
+    stenmag::leaf_sized unit_nfet 0.7 0.5 "diffpair d"
+}
+gives sizing/read_only_nothing_written 0 {file exists [file join $stenmag::build mag unit_nfet_w0p70_l0p50.mag]}
+cellname writeable unit_nfet true
+
 # REFUSED SIZES WRITE NOTHING
 refuses sizing/below_base_refused "diffpair d: w 0.4 um is below the leaf unit_nfet base of 0.42 um" {
     stenmag::leaf_sized unit_nfet 0.4 0.5 "diffpair d"

@@ -326,6 +326,11 @@ proc stenmag::leaf_sized {name w l who} {
     }
 
     load [leaf_path $name] -silent
+    # A leaf that another Magic run holds locked opens read-only, and stretch then leaves it as drawn
+    # without an error.
+    if {[cellname list writeable $name] ne "writeable"} {
+        error "$who: the leaf $name opened read-only, so it cannot be stretched to w $w l $l"
+    }
     lassign [dict get $plan bbox] - - far_x far_y
     foreach step [dict get $plan steps] {
         lassign $step axis line amount

@@ -226,4 +226,4 @@ The sets cover every primitive, nfet and pfet for each primitive that takes a de
 | `sweep_mimarray_narrow` | MiM units of 2.5 um |
 | `sweep_switch_open_end` | an n row that ends on a device where the params ask for a dummy finger |
 
-`scripts/build_primitive.tcl` and `scripts/build_block.tcl` turn Magic's file locking off. With locking on, a run that loads a leaf which another parallel run holds opens it read-only, cannot stretch it, and saves the cell without its devices while the build still succeeds. Under `make -j4 views` this left the reference `mirror` and `diffpair_w1` without devices, which LVS caught.
+`scripts/build_primitive.tcl` and `scripts/build_block.tcl` turn Magic's file locking off. With locking on, a run that loaded a leaf which another parallel run held opened it read-only, could not stretch it, and saved the cell without its devices while the build still succeeded. Under `make -j4 views` this left the reference `mirror` and `diffpair_w1` without devices, which LVS caught. `stenmag::leaf_sized` now refuses a leaf that opened read-only, and `tests/sizing.magic.tcl` marks the leaf read-only and checks that the build stops and writes no cell.

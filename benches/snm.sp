@@ -24,16 +24,29 @@ vforce_wb force_wb 0 0
 rforce_w force_w w 1e15
 rforce_wb force_wb wb 1e15
 
+* ROTATED FORCING
+* The same two curves again with u = (W - WB) / sqrt(2) swept. Forcing W to WB + sqrt(2) u finds the
+* point of curve A on the line of that u, and forcing WB to W - sqrt(2) u the point of curve B, so
+* both curves are solved at the same u and need no interpolation. u steps by whole millivolts of
+* W - WB, so that a corner of either curve on whole millivolts is one of the points.
+vu u 0 0
+brotate_w rotate_w 0 v = v(wb) + sqrt(2) * v(u)
+brotate_wb rotate_wb 0 v = v(w) - sqrt(2) * v(u)
+rrotate_w rotate_w w 1e15
+rrotate_wb rotate_wb wb 1e15
+
 .csparam top={vdd}
+.csparam span={vdd / sqrt(2)}
+.csparam pitch={1m / sqrt(2)}
+.csparam coarse={10m / sqrt(2)}
 
 * ROTATED AXES
-* Curve A is WB against a forced W, curve B is W against a forced WB, both in the plane (W, WB).
-* Rotated by 45 degrees, u = (W - WB) / sqrt(2) rises along A and falls along B, and the square nested
-* in a lobe has its diagonal along v = (W + WB) / sqrt(2). Each curve's v is interpolated at the other
-* curve's points, and the largest distance in v is taken over both sets of points. A gives the
-* greater v in the lobe of W low and B in the lobe of W high. The side of a square is its diagonal
-* over sqrt(2), and the SNM is the side in the smaller lobe. A lobe that has closed gives an SNM of
-* zero or below.
+* In the plane (W, WB), curve A is WB against a forced W and curve B is W against a forced WB.
+* Rotated by 45 degrees, the square nested in a lobe has its diagonal along v = (W + WB) / sqrt(2),
+* so the largest square's diagonal is the greatest distance in v between the two curves at one u.
+* A gives the greater v in the lobe of W low and B in the lobe of W high. The side of a square is
+* its diagonal over sqrt(2), and the SNM is the side in the smaller lobe. A lobe that has closed
+* gives an SNM of zero or below.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,67 +55,57 @@ set wr_vecnames
 alter rforce_w = 1m
 dc vforce_w 0 $&top 1m
 wrdata forced_w.txt v(w) v(wb)
-let ua = (v(w) - v(wb)) / sqrt(2)
-let va = (v(w) + v(wb)) / sqrt(2)
-let n = length(ua)
+alter rforce_w = 1e15
 
 * CURVE B
-alter rforce_w = 1e15
 alter rforce_wb = 1m
 dc vforce_wb 0 $&top 1m
 wrdata forced_wb.txt v(w) v(wb)
-let ub = (v(w) - v(wb)) / sqrt(2)
+alter rforce_wb = 1e15
+
+* ROTATED CURVES
+* A sweep at 10 mV of W - WB finds the widest point of each lobe, and a sweep at 1 mV over two of
+* those steps either side of it reads the distance there.
+alter rrotate_w = 1m
+dc vu -$&span $&span $&coarse
+let va = (v(w) + v(wb)) / sqrt(2)
+alter rrotate_w = 1e15
+alter rrotate_wb = 1m
+dc vu -$&span $&span $&coarse
 let vb = (v(w) + v(wb)) / sqrt(2)
-let m = length(ub)
-let ua = dc1.ua
-let va = dc1.va
-let n = dc1.n
+alter rrotate_wb = 1e15
+let gap = dc3.va - vb
+let low_from = vecmax((gap >= vecmax(gap)) * (v(u) + 10)) - 10 - 2 * coarse
+let low_to = low_from + 4 * coarse
+let high_from = vecmax((gap <= vecmin(gap)) * (v(u) + 10)) - 10 - 2 * coarse
+let high_to = high_from + 4 * coarse
+set low_from = "$&low_from"
+set low_to = "$&low_to"
+set high_from = "$&high_from"
+set high_to = "$&high_to"
 
-* B AT THE POINTS OF A
-let low_lobe = -1
-let high_lobe = -1
-let i = 0
-let j = m - 2
-while i < n
-  let u = ua[i]
-  while j > 0 and ub[j] < u
-    let j = j - 1
-  end
-  if ub[j + 1] <= u and u <= ub[j]
-    let part = (u - ub[j + 1]) / (ub[j] - ub[j + 1])
-    let gap = va[i] - (vb[j + 1] + part * (vb[j] - vb[j + 1]))
-    if gap > low_lobe
-      let low_lobe = gap
-    end
-    if -gap > high_lobe
-      let high_lobe = -gap
-    end
-  end
-  let i = i + 1
-end
+* LOBE OF W LOW
+alter rrotate_w = 1m
+dc vu $low_from $low_to $&pitch
+let va = (v(w) + v(wb)) / sqrt(2)
+alter rrotate_w = 1e15
+alter rrotate_wb = 1m
+dc vu $low_from $low_to $&pitch
+let vb = (v(w) + v(wb)) / sqrt(2)
+alter rrotate_wb = 1e15
+let low_lobe = vecmax(dc5.va - vb)
 
-* A AT THE POINTS OF B
-let j = m - 1
-let i = 0
-while j >= 0
-  let u = ub[j]
-  while i < n - 2 and ua[i + 1] < u
-    let i = i + 1
-  end
-  if ua[i] <= u and u <= ua[i + 1]
-    let part = (u - ua[i]) / (ua[i + 1] - ua[i])
-    let gap = va[i] + part * (va[i + 1] - va[i]) - vb[j]
-    if gap > low_lobe
-      let low_lobe = gap
-    end
-    if -gap > high_lobe
-      let high_lobe = -gap
-    end
-  end
-  let j = j - 1
-end
+* LOBE OF W HIGH
+alter rrotate_w = 1m
+dc vu $high_from $high_to $&pitch
+let va = (v(w) + v(wb)) / sqrt(2)
+alter rrotate_w = 1e15
+alter rrotate_wb = 1m
+dc vu $high_from $high_to $&pitch
+let vb = (v(w) + v(wb)) / sqrt(2)
+let high_lobe = vecmax(vb - dc7.va)
 
-let low_lobe_mv = 1000 * low_lobe / sqrt(2)
+let low_lobe_mv = 1000 * dc6.low_lobe / sqrt(2)
 let high_lobe_mv = 1000 * high_lobe / sqrt(2)
 let hold_snm_mv = low_lobe_mv
 if high_lobe_mv < hold_snm_mv

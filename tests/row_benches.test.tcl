@@ -1,53 +1,26 @@
 source [file join [file dirname [info script]] lib.tcl]
-set here [file join $cases row_benches]
-set runs [file join $root build tests row_benches]
+set runs [file join $root build tests benches row_benches]
 
-# Runs a bench deck on a stand-in row at VDD = 1 V and returns the figures asked, each in its format.
-# The stand-ins are straight-line inverters, resistors and switches, so that the figures follow by hand.
-proc bench {deck row figures} {
-    global root here runs
-    set folder [file join $runs $row]
-    file delete -force $folder
-    file mkdir $folder
-    set body [lrange [split [read_text [file join $root benches $deck.sp]] \n] 1 end]
-    set fd [open [file join $folder deck.sp] w]
-    puts $fd "$deck on $row\n.param vdd=1\n.include [file join $here $row.spice]\n[join $body \n]"
-    close $fd
-
-    # ngspice writes the deck's curves into the folder it runs in.
-    set log [exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder]
-    set fd [open [file join $folder run.log] w]
-    puts $fd $log
-    close $fd
-    set found {}
-    foreach {name format} $figures {
-        if {[regexp -all -line "^$name = " $log] != 1} {
-            error "$deck on $row does not print $name once"
-        }
-        regexp -line "^$name = (\\S+)\$" $log -> value
-        lappend found "$name = [format $format $value]"
-    }
-    return [join $found \n]
-}
+# The stand-in rows are straight-line inverters, resistors and switches, so that the figures follow by hand.
 
 # SNM
 # The curves of tests/snm_square.test.tcl's hand case, with the lobes of 410 mV and 310 mV, as
 # inverters behind 1 kOhm, and the same with the curves exchanged. The 1 mOhm forcing resistor moves
 # the forced node by 1 uV at most.
 set lobes {low_lobe_mv %.1f high_lobe_mv %.1f hold_snm_mv %.1f}
-gives row_benches/snm_hand "low_lobe_mv = 410.0\nhigh_lobe_mv = 310.0\nhold_snm_mv = 310.0" {bench snm snm_hand $lobes}
+gives row_benches/snm_hand "low_lobe_mv = 410.0\nhigh_lobe_mv = 310.0\nhold_snm_mv = 310.0" {bench snm row_benches/snm_hand $lobes}
 gives row_benches/snm_square_on_the_deck_curves "square_low_lobe_mv = 410.0\nsquare_high_lobe_mv = 310.0\nsnm_square_mv = 310.0\nsnm_method_difference_mv = 0.0" {
     set folder [file join $runs snm_hand]
     exec python3 [file join $root scripts snm_square.py] [file join $folder forced_w.txt] [file join $folder forced_wb.txt] \
         --compare [file join $folder run.log]
 }
-gives row_benches/snm_mirrored "low_lobe_mv = 310.0\nhigh_lobe_mv = 410.0\nhold_snm_mv = 310.0" {bench snm snm_mirror $lobes}
+gives row_benches/snm_mirrored "low_lobe_mv = 310.0\nhigh_lobe_mv = 410.0\nhold_snm_mv = 310.0" {bench snm row_benches/snm_mirror $lobes}
 
 # WRITE
 # A latch of inverters behind 10 kOhm with 100 Ohm access switches takes all four writes. With W held
 # at VDD through 10 Ohm, both writes of 0 fail and both writes of 1 land.
-gives row_benches/write_working "failed_writes = 0" {bench write write_working {failed_writes %d}}
-gives row_benches/write_stuck "failed_writes = 2" {bench write write_stuck {failed_writes %d}}
+gives row_benches/write_working "failed_writes = 0" {bench write row_benches/write_working {failed_writes %d}}
+gives row_benches/write_stuck "failed_writes = 2" {bench write row_benches/write_stuck {failed_writes %d}}
 
 # READ
 # Inverters behind 100 Ohm with 1 kOhm access switches. When one node's low level is 50 mV, its
@@ -55,15 +28,15 @@ gives row_benches/write_stuck "failed_writes = 2" {bench write write_stuck {fail
 # comes second in the first case and first in the second.
 set reads {split_stored_0_mv %.1f split_stored_1_mv %.1f bitline_split_mv %.1f read_flips %d}
 gives row_benches/read_second_smaller "split_stored_0_mv = 1000.0\nsplit_stored_1_mv = 950.0\nbitline_split_mv = 950.0\nread_flips = 0" {
-    bench read read_low_wb $reads
+    bench read row_benches/read_low_wb $reads
 }
 gives row_benches/read_first_smaller "split_stored_0_mv = 950.0\nsplit_stored_1_mv = 1000.0\nbitline_split_mv = 950.0\nread_flips = 0" {
-    bench read read_low_w $reads
+    bench read row_benches/read_low_w $reads
 }
 
 # W's inverter is 100 kOhm against a 10 kOhm access switch, so the precharged bitline lifts W to
 # 0.91 V and the read of 0 flips the latch. The read of 1 keeps it.
-gives row_benches/read_flip "read_flips = 1" {bench read read_flip {read_flips %d}}
+gives row_benches/read_flip "read_flips = 1" {bench read row_benches/read_flip {read_flips %d}}
 
 # DRIVE
 # A plate follows its input through R onto the bench's 20.8 fF once the 50 ps ramp of IN or EN has
@@ -74,10 +47,10 @@ gives row_benches/read_flip "read_flips = 1" {bench read read_flip {read_flips %
 # The slow plate is BP with W = 1 in the first case and BPR with TH = 0 in the second.
 set plates {top_settle_error_lsb %.3f ref_settle_error_lsb %.3f settle_error_lsb %.3f}
 gives row_benches/drive_top_slow "top_settle_error_lsb = 3.816\nref_settle_error_lsb = 0.916\nsettle_error_lsb = 3.816" {
-    bench drive drive_top_slow $plates
+    bench drive row_benches/drive_top_slow $plates
 }
 gives row_benches/drive_ref_slow "top_settle_error_lsb = 0.916\nref_settle_error_lsb = 3.816\nsettle_error_lsb = 3.816" {
-    bench drive drive_ref_slow $plates
+    bench drive row_benches/drive_ref_slow $plates
 }
 
 puts done

@@ -62,7 +62,7 @@ Each bench instantiates one row, and sign-off runs it on the extracted row.
 
 | bench | what it applies | figures |
 |---|---|---|
-| `snm` | `WWL` low and both bitlines at `VDD`, a dc sweep of `W` reading `WB` and then of `WB` reading `W`, on the one latch | `hold_snm_mv` by rotated axes, `snm_square_mv` and `snm_method_difference_mv` from `scripts/snm_square.py` |
+| `snm` | `WWL` low and both bitlines at `VDD`, a dc sweep of `W` reading `WB` and then of `WB` reading `W`, on the one latch, and the same two curves swept along the rotated axis | `hold_snm_mv` by rotated axes, `snm_square_mv` and `snm_method_difference_mv` from `scripts/snm_square.py` |
 | `write` | from a forced `W` = 1 a write of 0 and then of 1, and from a forced `W` = 0 a write of 1 and then of 0, each bitline driven through 1 kOhm | `failed_writes` |
 | `read` | reads of a stored 0 and a stored 1 from precharged, floating bitlines | `read_flips`, `bitline_split_mv` |
 | `drive` | a write of `W` = 1 with `TH` = 1 and then of `W` = 0 with `TH` = 0, each followed by `IN` and `EN` rising, with 19.8 fF for the unit and 1 fF of wiring on each plate | `settle_error_lsb` |
@@ -71,7 +71,7 @@ Every bitline carries 24 fF for the other 15 rows, which `benches/write.sp` esti
 
 The `drive` bench reads each plate 3 ns after the edge and takes its value 15 ns after it as final. It counts each row's error dV as if all sixteen rows of a plate erred alike. Such an error moves the plate by 16 dV Cu / (16 Cu + Cp), and 1 LSB is VDD Cu / (16 Cu + Cp), so the error is 16 dV / VDD in LSB, whatever Cp is.
 
-The `snm` deck computes the hold SNM by Seevinck's rotated axes. It rotates both curves by 45 degrees, and the largest distance between them along the new vertical axis in each lobe is the diagonal of that lobe's largest square. `scripts/snm_square.py` reads the same two curves and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
+The `snm` deck computes the hold SNM by Seevinck's rotated axes. In axes turned by 45 degrees, u = (W - WB) / sqrt(2) and v = (W + WB) / sqrt(2), the largest distance in v between the two curves in each lobe is the diagonal of that lobe's largest square. The deck sweeps u itself, forcing `W` to `WB` + sqrt(2) u for one curve and `WB` to `W` - sqrt(2) u for the other, so that both curves are solved at the same u and the distance is a difference of two vectors. The sweep steps by 1 mV of `W` - `WB`, so a corner of either curve on whole millivolts falls on a point. `scripts/snm_square.py` reads the deck's plain sweeps of `W` and of `WB` and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
 
 ### Results
 

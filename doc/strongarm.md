@@ -71,7 +71,18 @@ The `strongarm` bench (`benches/strongarm.sp`) drives the inputs from ideal sour
 
 One transient of about 6 s covers all of it. The idle spells pass in steps of up to 1 us, and sources that drive nothing place time points 10 ps to 50 ps apart through every evaluation and the precharge after it. Without them the steps grown during the idle spells rang through the decisions. The 1 us delay read 9 % short, and in 47 of 120 mismatch samples a priming evaluation left `OUT` where it was. With them, the primed and 1 us delays lie within 0.2 % of a run with steps of at most 5 ps, and the 1 ms delay does not move when the idle steps are cut to 10 ns.
 
-The `offset` bench finds the trip point by bisection, and its `known_shift_mv` repeats the search with a known 60 mV in series with `INP`.
+The `offset` bench finds the trip point by bisection, and its `known_shift_mv` repeats the search with a known 60 mV in series with `INP`. Each step is one evaluation from the operating point, where `OUT` is high in most samples, and it ends once one of `XN` and `XP` has fallen within 10 % of `VSS` with the other above `VDD`/2, 0.4 ns before `OUT` is read. The time step stays at most 20 ps through the evaluation. In probes outside sign-off, on the nominal netlist and five mismatch draws at tt, larger steps or breakpoints every 20 ps moved the trip point at m = 3 by up to 1.2 mV, while 10 ps steps moved it by 0.3 mV in one draw and not at all in the others.
+
+Starting each step from the operating point is not the state of a column that evaluates every 12 ns. An evaluation leaves the common source `S` near `VSS`, and `S` recovers only through the input pair's subthreshold current, to 0.37 V 4.5 ns after `EVAL` falls against 0.69 V at the operating point. We probed this on the nominal extracted netlist at tt, outside sign-off, with 14 halvings a search.
+
+| state before the test evaluation | trip point at m = 2 | at m = 3 |
+|---|---|---|
+| operating point, as the bench | -4.42 mV | -8.01 mV |
+| an evaluation at +150 mV, `EVAL` low for 4.5 ns | -3.52 mV | -4.68 mV |
+| the same, `EVAL` low for 53 ns | -3.52 mV | -7.04 mV |
+| the same, `EVAL` low for 203 ns | -4.11 mV | -7.04 mV |
+
+With 10 halvings, holding `S` at 0.37 V in the operating point alone moved the figures from -4.54 mV and -8.06 mV to -3.96 mV and -7.47 mV. A bench with a priming evaluation a step therefore reads another figure than this one, by up to 3.3 mV at m = 3.
 
 ## Results
 

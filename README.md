@@ -9,11 +9,11 @@ stenmag is a Tcl package that runs inside Magic 8.3. It tiles hand-drawn sky130 
 | `make` | builds every primitive's layout and views into `build/` |
 | `make test` | runs every test in `tests/`, the layout checks and both sign-off runs |
 
-`make check` runs only the four layout checks of `checks/` on every built primitive and block, and the footprint check on the two row cells, `make density` prints the density table of `doc/primitives.md`, and `make comparator-stats` runs the comparator's offset and delay over 60 mismatch samples and writes its table into `doc/strongarm.md`, which takes about half an hour.
+`make check` runs only the four layout checks of `checks/` on every built primitive and block, and the footprint check on the two row cells, `make density` prints the density table of `doc/primitives.md`, and `make comparator-stats` runs the comparator's offset and delay over 60 mismatch samples and writes its table into `doc/strongarm.md`.
 
 The test runner ends with a line `N passed, N failed, N listed misses`. A listed miss is a test case that still fails and stays in, named in `tests/misses` with the reason it fails. The runner prints it as a miss and does not fail on it, and it stays there until the check or the design catches the case.
 
-All of these need `PDK_ROOT` set to the folder that holds `sky130A`. `.ci/run` is what CI runs. It installs the system packages it needs, checks for the tools below and calls `make test`.
+`doc/ci.md` gives each step's time on two cores and on eight. All of these need `PDK_ROOT` set to the folder that holds `sky130A`. `.ci/run` is what CI runs. It installs the system packages it needs, checks for the tools below and calls `make test`.
 
 ## Tools
 

@@ -18,7 +18,7 @@ SWEEP = sweep_diffpair_n_abba:diffpair sweep_diffpair_n_abab_fine:diffpair sweep
 	sweep_mimarray:mimarray
 SWEEP_CELLS = $(foreach pair,$(SWEEP),$(firstword $(subst :, ,$(pair))))
 # Blocks as folder/cell under blocks/, each with its generator script and schematic
-BLOCKS = column16/strongarm column16/cap_array column16/cim_row column16/cim_row_mirror
+BLOCKS = column16/strongarm column16/cap_array column16/cim_row column16/cim_row_mirror column16/en_driver
 BLOCK_CELLS = $(notdir $(BLOCKS))
 block_of = $(filter %/$(1),$(BLOCKS))
 primitive_of = $(lastword $(subst :, ,$(filter $(1):%,$(REFERENCES) $(SWEEP))))

@@ -48,7 +48,9 @@ cwbl wbl vss {cbitline}
 cwblb wblb vss {cbitline}
 
 * IDLE DRIVERS
-vin in 0 0
+* IN is held low through 2 kOhm, as the array's row driver holds an idle wordline.
+vin in_drive 0 0
+rin in_drive in 2k
 ven en 0 0
 vth th 0 0
 vthb thb 0 {vdd}

@@ -5,11 +5,13 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * HOLD
-* WWL low with both bitlines at VDD. IN, EN and TH low leave both plate drivers idle.
+* WWL low with both bitlines at VDD. IN, EN and TH low leave both plate drivers idle. IN is held low
+* through 2 kOhm, as the array's row driver holds an idle wordline.
 vwwl wwl 0 0
 vwbl wbl 0 {vdd}
 vwblb wblb 0 {vdd}
-vin in 0 0
+vin in_drive 0 0
+rin in_drive in 2k
 ven en 0 0
 vth th 0 0
 vthb thb 0 {vdd}

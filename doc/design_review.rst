@@ -113,6 +113,84 @@ The plan's second round of review found three faults in the changed plan. We ent
      - ``map/reference_rows_stacked`` in ``tests/mimarray.test.tcl`` refuses the stacked map, and ``centroid_mim_unit_moved`` fails a group one step off. The column's check, which traces each ``REF`` bottom plate to its ``TH`` bit, comes with the column.
      - array yes, column not yet
 
+Plan review, round 3
+--------------------
+
+The plan's third round measured the built cells against its budgets, with a stand-in column of the extracted cells and a second simulation of each figure, and one reviewer then read the changed plan. We enter findings 14 to 22 with the work that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 14
+     - A stand-in column with the per-row buffers drew 2.15 pJ at k = 8, m = 2, tt, against 1.5 pJ, and the sixteen rows' buffers alone 0.75 pJ at k = 16.
+     - high
+     - The row has no buffer. ``IN`` reaches ``BP`` through the row's gate pair, and one ``EN`` driver at the foot of the stack drives the ``EN`` line of all sixteen rows. The comparator's project row is 250 fJ with a 150 fJ goal.
+     - The ``drive`` bench prints the row's energy, 141.3 fJ at tt against a hand sum of 155.9 fJ, and the ``en_driver``'s. The column's ``energy`` row and the ``comparator_energy`` row come with the column's and the comparator's work.
+     - row yes, column not yet
+
+   * - 15
+     - The column's area figure is its drawn extent, and a comparator 26.7 um wide under a 9.2 um cap array gives about 4000 um2.
+     - high
+     - The column is one stack 9.2 um wide, and every cell of it is pitch-matched to the row.
+     - ``lef/strongarm.lef`` at most 9.2 um wide, and the locked ``area`` row on ``column16`` with a 1400 um2 goal.
+     - not yet
+
+   * - 16
+     - With ``RST`` rising as the plates fell, a reset 50 ps early charged every enabled unit to ``VDD`` and threw the charge away, 0.49 pJ more at k = 16, m = 3.
+     - medium
+     - ``RST`` is high from 0.5 ns to 2 ns of each cycle, after the plates have fallen.
+     - The ``energy`` bench's comparison with the hand sum, which a reset-first cycle misses by more than its 10 %.
+     - not yet
+
+   * - 17
+     - The trip point moved by 1.3 mV (m = 2) and 2.9 mV (m = 3) with the previous decision, and the offset bench, which starts each step from the operating point, saw one history only.
+     - medium
+     - The bisection runs after a decision of 1 and after a decision of 0, and each sample's worse figure counts.
+     - A bench test that prints both histories and picks the worse in either order.
+     - not yet
+
+   * - 18
+     - The extracted comparator's systematic offset of -4.4 mV at m = 2 is -1.7 mV with ideal input sources, so 2.7 mV is kickback through uneven wiring into the floating inputs.
+     - medium
+     - Each differential pair is drawn and routed so that its two halves see the same wiring, off end fingers included.
+     - A project row ``offset_systematic`` holds the nominal trip point within 1.5 mV at tt, both histories and both common modes.
+     - not yet
+
+   * - 19
+     - A mirror about the vertical axis maps the ABBA over BAAB input pair onto itself, so a rule of mirror symmetry cannot be met, and nothing checked symmetry.
+     - high
+     - The input pair and its ``P`` and ``Q`` taps are point-symmetric about the pair's centre, the cross pairs are ABAB over BABA, off end fingers come in pairs, and a check on the extracted comparator holds each matched net's capacitance and coupling to its twin within 2 % or 0.2 fF.
+     - That check and the ``offset_systematic`` row.
+     - not yet
+
+   * - 20
+     - With one evaluation a step the search settles between the two histories' trip points, so the worse history is under-read by up to 2.9 mV at m = 3.
+     - high
+     - Two cycles a step, a priming cycle at +150 mV or -150 mV and then the test cycle, the worse history per sample, and the 60 mV case under both histories.
+     - A bench test on a stand-in comparator whose trip point depends on its last decision by a known amount.
+     - not yet
+
+   * - 21
+     - The generator at four rows puts every ``TOP`` unit on one side and each ``REF`` group on one unit, up to 9.7 um off centre, so ``column4`` fails the centroid check.
+     - medium
+     - ``column4`` has its own map, ``TOP`` units of rows 0 and 3 on one side and of rows 1 and 2 on the other, and its four ``REF`` units are one group on ``TH[0]``.
+     - The ``centroid`` check on ``column4`` in every CI run.
+     - not yet
+
+   * - 22
+     - With ``IN`` driving the plates, ideal 2 kOhm sources deliver the plate charge and hide a driver's own switching, about 20 fJ a row edge, and the ``EN`` line and the comparator's dynamic share were under-budgeted.
+     - medium
+     - The energy row counts the column's supply and what each input source delivers into its pin, the datasheet states each input's load, and the ``energy`` bench prints beside the figure the energy with a drawn row driver on every ``IN``. The budget gives the ``EN`` line and its driver 0.15 pJ and the comparator 250 fJ.
+     - The ``energy`` bench's printed shares, its hand-sum comparison and the figure with drawn drivers.
+     - not yet
+
 Second review
 -------------
 
@@ -180,5 +258,9 @@ Found in design
      - ``gain_error``, stretch, with the column
    * - D7
      - The plan buffers ``IN`` with one inverter in the row. Its output falls when ``IN`` rises, so the plate of a row with ``W`` = 1 falls by ``VDD`` at the wordline edge and ``TOP`` goes below ``VSS``.
-     - ``cim_row`` buffers ``IN`` and ``EN`` with two inverters each, which adds two fingers to each diffusion row. The row still fits 20 steps, since the latch leaf carries the row's taps.
-     - ``drive_settle`` on the extracted row
+     - ``cim_row`` buffered ``IN`` and ``EN`` with two inverters each. Since finding 14 the row has no buffer, and ``IN`` reaches the plate through the gate pair with its sense kept.
+     - ``drive_settle`` on the extracted rows
+   * - D8
+     - The offset bench starts every step from the operating point, where the comparator's common source ``S`` sits at 0.69 V. In a column that evaluates every 12 ns, ``S`` is back to 0.37 V at the next ``EVAL`` edge, and probes on the nominal extracted comparator at tt read the trip point 0.9 mV higher at m = 2 and 3.3 mV higher at m = 3 after a priming evaluation 4.5 ns before.
+     - The offset bench of the comparator's next layout primes each step with an evaluation, as the plan's two-cycle bisection does, and so measures the state of the running column. The gap between the priming and the test evaluation is the column's, ``EVAL`` low for 5.5 ns.
+     - ``offset``, ``offset_m3``, with the comparator's next layout

@@ -39,18 +39,28 @@ gives row_benches/read_first_smaller "split_stored_0_mv = 950.0\nsplit_stored_1_
 gives row_benches/read_flip "read_flips = 1" {bench read row_benches/read_flip {read_flips %d}}
 
 # DRIVE
-# A plate follows its input through R onto the bench's 20.8 fF once the 50 ps ramp of IN or EN has
-# begun. For t after the ramp its distance from VDD is VDD tau / 50 ps (exp(50 ps / tau) - 1)
-# exp(-t / tau). With 100 kOhm, tau = 2.08 ns, the distance is 239.246 mV at 3 ns and 0.747 mV at
-# 15 ns, so 16 x 238.499 mV / 1 V = 3.816 LSB. With 50 kOhm, tau = 1.04 ns, it is 57.241 mV at 3 ns
-# and 0.001 mV at 15 ns, 0.916 LSB. The plate of the other weight is held at VSS through 10 Ohm.
-# The slow plate is BP with W = 1 in the first case and BPR with TH = 0 in the second.
+# Sixteen stand-in rows on an ideal EN driver. A plate follows its input through R onto the bench's
+# 20.8 fF once the 100 ps ramp T of IN or EN has begun. For t after the ramp its distance from VDD is
+# VDD tau / T (exp(T / tau) - 1) exp(-t / tau). With 100 kOhm, tau = 2.08 ns, the distance is
+# 242.156 mV at 3 ns and 0.756 mV at 15 ns, so 16 x 241.400 mV / 1 V = 3.862 LSB. With 50 kOhm,
+# tau = 1.04 ns, it is 58.651 mV at 3 ns and 0.001 mV at 15 ns, 0.938 LSB. The plate of the other
+# weight is held at VSS through 10 Ohm. The slow plate is BP with W = 1 in the first case and BPR with
+# TH = 0 in the second.
 set plates {top_settle_error_lsb %.3f ref_settle_error_lsb %.3f settle_error_lsb %.3f}
-gives row_benches/drive_top_slow "top_settle_error_lsb = 3.816\nref_settle_error_lsb = 0.916\nsettle_error_lsb = 3.816" {
+gives row_benches/drive_top_slow "top_settle_error_lsb = 3.862\nref_settle_error_lsb = 0.938\nsettle_error_lsb = 3.862" {
     bench drive row_benches/drive_top_slow $plates
 }
-gives row_benches/drive_ref_slow "top_settle_error_lsb = 0.916\nref_settle_error_lsb = 3.816\nsettle_error_lsb = 3.816" {
+gives row_benches/drive_ref_slow "top_settle_error_lsb = 0.938\nref_settle_error_lsb = 3.862\nsettle_error_lsb = 3.862" {
     bench drive row_benches/drive_ref_slow $plates
+}
+
+# The worst row is taken whichever rows are slow. BP takes 100 kOhm in the mirrored rows 4 to 11 and
+# 50 kOhm in the others in the first case, and the other way round in the second. BPR takes 50 kOhm.
+gives row_benches/drive_mirror_slow "top_settle_error_lsb = 3.862\nref_settle_error_lsb = 0.938\nsettle_error_lsb = 3.862" {
+    bench drive row_benches/drive_mirror_slow $plates
+}
+gives row_benches/drive_plain_slow "top_settle_error_lsb = 3.862\nref_settle_error_lsb = 0.938\nsettle_error_lsb = 3.862" {
+    bench drive row_benches/drive_plain_slow $plates
 }
 
 puts done

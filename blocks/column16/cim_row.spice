@@ -8,26 +8,18 @@ XPU2 WB W VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
 .subckt cim_drive IN EN W WB TH THB BP BPR VDD VSS
-XND1 INB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNI1 INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNI2 INP INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNTP BP W INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XND1 IN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNTP BP W IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNTZ BP WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNRZ BPR THB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNRP BPR TH ENP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNE2 ENP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNE1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XND2 ENB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPD1 INB VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPI1 INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPI2 INP INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPTP BP WB INP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNRP BPR TH EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XND2 EN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPD1 IN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPTP BP WB IN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPTZ BP W VSS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPRZ BPR TH VSS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPRP BPR THB ENP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPE2 ENP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPD2 ENB VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPRP BPR THB EN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPD2 EN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends
 
 .subckt cim_row WWL WBL WBLB IN EN TH THB BP BPR W WB VDD VSS

@@ -9,10 +9,11 @@ set px [stenmag::pitch x]
 set py [stenmag::pitch y]
 
 # The row is 20 columns by 19 tracks. The latch leaf takes columns 0 to 9 and the driver rows start at
-# column 9. VSS runs on track 0 and VDD on track 19, each shared with the neighbouring row.
+# column 11, which puts BP's diffusion on column 13 and BPR's on column 15, under the pads of the units
+# above. VSS runs on track 0 and VDD on track 19, each shared with the neighbouring row.
 set columns 20
 set tracks 19
-set driver_column 9
+set driver_column 11
 set n_track 2
 set p_track 10
 
@@ -36,12 +37,10 @@ foreach type {nfet_01v8 pfet_01v8} w {0.42 0.84} invert {1 0} track [list $n_tra
 
 # Each contact the routing below uses, as column, side and net, must be where the rows put it.
 set expected {
-    nfet_01v8 {9 below VSS 9 above VSS 10 below IN 10 above INB 11 below VSS 11 above INB 12 below W 12 above INP
-               13 below BP 13 above WB 14 below THB 14 above VSS 15 below BPR 15 above TH 16 below ENB 16 above ENP
-               17 below VSS 17 above EN 18 below VSS 18 above ENB 19 below VSS}
-    pfet_01v8 {9 below VDD 9 above VDD 10 below INB 10 above IN 11 below INB 11 above VDD 12 below INP 12 above WB
-               13 below W 13 above BP 14 below VSS 14 above TH 15 below THB 15 above BPR 16 below ENP 16 above ENB
-               17 below EN 17 above VDD 18 below ENB 18 above VDD 19 above VDD}
+    nfet_01v8 {11 below VSS 11 above VSS 12 above IN 12 below W 13 below BP 13 above WB 14 above VSS 14 below THB
+               15 below BPR 15 above TH 16 above EN 16 below VSS 17 below VSS}
+    pfet_01v8 {11 above VDD 11 below VDD 12 below IN 12 above WB 13 above BP 13 below W 14 below VSS 14 above TH
+               15 above BPR 15 below THB 16 below EN 16 above VDD 17 above VDD}
 }
 foreach band $bands {
     lassign $band type placed contacts
@@ -61,28 +60,30 @@ foreach band $bands {
 # The li1 pieces of the n row reach 136 to 352 below and 260 to 476 above, the gate pieces 136 to 226
 # and 386 to 476; those of the p row 680 to 846 and 990 to 1156, the gate pieces 680 to 770 and 1066 to 1156.
 set mcons {
-    {9 0 VSS 200} {11 0 VSS 200} {17 0 VSS 200} {18 0 VSS 180} {19 0 VSS 200} {4 0 VSS 0}
-    {9 19 VDD 1100} {11 19 VDD 1100} {17 19 VDD 1100} {18 19 VDD 1110} {19 19 VDD 1100} {4 19 VDD 1292}
-    {9 6 VSS 430} {14 6 VSS 400} {9 10 VDD 720}
-    {10 2 IN 180} {10 16 IN 1110}
-    {10 10 INB 400} {11 10 INB 430}
+    {11 0 VSS 200} {16 0 VSS 180} {17 0 VSS 200} {4 0 VSS 0}
+    {11 19 VDD 1100} {16 19 VDD 1110} {17 19 VDD 1100} {4 19 VDD 1292}
+    {14 5 VSS 400} {17 5 VSS 200}
+    {12 5 IN 340}
     {12 2 W 180} {13 11 W 720} {3 11 W 748}
     {13 8 WB 430} {12 16 WB 1110} {5 8 WB 544}
     {13 2 BP 200} {13 16 BP 1100}
     {15 2 BPR 200} {15 16 BPR 1100}
     {14 2 THB 180} {15 11 THB 720}
     {15 9 TH 430} {14 18 TH 1110}
-    {16 2 ENB 180} {16 16 ENB 1110} {18 6 ENB 400}
-    {17 8 EN 430}
+    {16 7 EN 476}
     {2 3 WWL 204} {6 3 WWL 204} {2 7 WBL 476} {6 6 WBLB 408}
 }
 # Columns where the n and p rows share a net between them, joined straight on li1
-set bridges {10 11 12 14 16 17 18}
+set bridges {12 14 16}
+# Column 11 holds only the end dummies' body contacts, the gate above or below the diffusion and the
+# outer diffusion on the other side, so li1 joins each pair down the column: VSS in the n row and VDD
+# in the p row.
+set bodies {{11 136 476} {11 680 1156}}
 # Met1 runs as track, first and last column; met2 runs as column, first and last track, which end in vias
 set met1 {
     {0 0 20} {19 0 20}
-    {6 9 14} {6 16 18}
-    {10 10 11}
+    {5 14 17} {7 16 17}
+    {5 10 12}
     {8 5 13} {16 11 12}
     {11 3 13} {11 14 15}
     {9 7 15} {18 7 14}
@@ -90,26 +91,22 @@ set met1 {
     {3 0 6}
 }
 set met2 {
-    {9 0 6} {9 10 19}
-    {10 2 16}
+    {10 5 16}
     {11 8 16}
     {12 2 11}
     {13 2 16}
     {15 2 16}
-    {16 2 16}
     {5 2 13}
 }
 set via1 {
-    {9 0} {9 6} {9 10} {9 19}
-    {10 2} {10 16}
+    {10 5} {10 16}
     {11 8} {11 16}
     {12 2} {12 11}
     {13 2} {13 16} {5 13}
     {15 2} {15 16}
     {14 2} {14 11}
     {7 9} {7 18}
-    {16 2} {16 6} {16 16}
-    {17 8}
+    {17 7}
     {2 7} {6 6}
 }
 # The plain row sits under a TOP unit on the left, whose pad is on column 5, and a REF unit on the right,
@@ -166,6 +163,10 @@ select clear
 set half [expr {[stenmag::db [stenmag::rule mcon size]] / 2}]
 foreach column $bridges {
     stenmag::wire li1 [expr {$column * $px}] 400 760
+}
+foreach piece $bodies {
+    lassign $piece column low high
+    stenmag::wire li1 [expr {$column * $px}] $low $high
 }
 foreach contact $mcons {
     lassign $contact column track net anchor

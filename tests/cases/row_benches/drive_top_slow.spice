@@ -16,3 +16,10 @@ rreference drive_bpr bpr 50k
 sreference bpr vss thb vss clear
 .model clear sw vt=0.5 vh=0.1 ron=10 roff=1e15
 .ends
+.subckt cim_row_mirror WWL WBL WBLB IN EN TH THB BP BPR W WB VDD VSS
+xrow WWL WBL WBLB IN EN TH THB BP BPR W WB VDD VSS cim_row
+.ends
+.subckt en_driver EN LINE VDD VSS
+bline line_drive vss v = v(en, vss)
+rline line_drive line 1
+.ends

@@ -1,6 +1,6 @@
 # 16-row CIM column
 
-Of the column's cells the comparator, `strongarm`, the cap array, `cap_array`, and the row, `cim_row` with its mirrored variant, are built so far. `doc/strongarm.md` describes the comparator, and the row and the cap array are described below. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
+Of the column's cells the comparator, `strongarm`, the cap array, `cap_array`, the row, `cim_row` with its mirrored variant, and the `EN` driver, `en_driver`, are built so far. `doc/strongarm.md` describes the comparator, and the row, the `EN` driver and the cap array are described below. This note holds the rules that the column's cells and benches must follow beyond the plan, so that they are in place when the column is drawn. Each rule has a project row in `signoff/column16.toml` that stays in `signoff/pending` until it is measured.
 
 ## Design
 
@@ -8,16 +8,16 @@ The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of 
 
 ## Row
 
-`cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout. A 6T latch, `latch6t`, holds the weight on `W` and `WB`, and `cim_drive` drives the two plates. One inverter buffering `IN`, as in the plan, would drive the plate down at the wordline edge, so each buffer is two inverters (finding D7 of the design review).
+`cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout. A 6T latch, `latch6t`, holds the weight on `W` and `WB`, and `cim_drive` passes the input wordline `IN` onto `BP` and the `EN` line onto `BPR`. The row has no buffer of its own. `IN` is the array's wordline, driven by the row driver outside the column, and one `EN` driver at the foot of the stack drives the `EN` line of all sixteen rows.
 
 | part | devices | W/L (um) |
 |---|---|---|
 | access devices, `WBL` to `W` and `WB` to `WBLB`, gated by `WWL` | 2 n | 0.42/0.3 |
 | latch pull-downs | 2 n | 0.42/0.15 |
 | latch pull-ups | 2 p | 0.42/0.15 |
-| two inverters buffering `IN`, two buffering `EN` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
-| transmission gates onto `BP` and `BPR` | 4 n, 4 p | 0.42/0.15 n, 0.84/0.15 p |
-| off devices on `INB` and `ENB` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
+| gate pairs from `IN` to `BP` and from `EN` to `BPR` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
+| pull-down pairs holding `BP` and `BPR` at `VSS` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
+| off devices at the row ends, on `IN` and `EN` | 2 n, 2 p | 0.42/0.15 n, 0.84/0.15 p |
 
 In a read with both bitlines at `VDD` each pull-down has twice the W/L of the access device it fights, and in a write the access device pulls a node against a p pull-up only.
 
@@ -25,11 +25,11 @@ In a read with both bitlines at `VDD` each pull-down has twice the W/L of the ac
 |---|---|---|
 | `WWL` | input | high joins the latch to the bitlines, for a write or a read |
 | `WBL`, `WBLB` | inout | bitlines of `W` and `WB` |
-| `IN` | input | the row's input wordline |
-| `EN` | input | the reference enable |
+| `IN` | input | the row's input wordline, which carries the plate's charge, one unit and its gate pair where `W` is 1 |
+| `EN` | input | the `EN` line from the column's `EN` driver |
 | `TH`, `THB` | input | the threshold bit of the row's reference group, and its inverse |
-| `BP` | output | bottom plate of the row's `TOP` unit, the buffered `IN` when `W` is 1 and `VSS` when it is 0 |
-| `BPR` | output | bottom plate of the row's `REF` unit, the buffered `EN` when `TH` is 1 and `VSS` when it is 0 |
+| `BP` | output | bottom plate of the row's `TOP` unit, `IN` when `W` is 1 and `VSS` when it is 0 |
+| `BPR` | output | bottom plate of the row's `REF` unit, the `EN` line when `TH` is 1 and `VSS` when it is 0 |
 | `W`, `WB` | output | the latch's storage nodes, pins so that a bench can force them |
 | `VDD`, `VSS` | supply | 1.8 V nominal |
 
@@ -39,11 +39,11 @@ The latch holds its weight with `WWL` low and both bitlines at `VDD`. A write dr
 
 ### Layout
 
-The row is 20 by 19 placement steps, 9.2 um by 6.46 um. The latch leaf takes the left nine columns and carries the row's taps under both rails. The two drivers are one n and one p diffusion row of the `switch` primitive from column 9, each of ten one-pitch fingers with an off dummy at both ends. They stand in a subcell of their own. The routing is a fixed list of contacts, met1 runs and met2 straps on tracks in `blocks/column16/cim_row.tcl`, which checks that the switch rows put every net where the list expects it.
+The row is 20 by 19 placement steps, 9.2 um by 6.46 um. The latch leaf takes the left nine columns and carries the row's taps under both rails. The gate pairs and pull-down pairs are one n and one p diffusion row of the `switch` primitive from column 11, each of six one-pitch fingers with an off dummy at both ends. Each row runs `IN`, `BP`, `VSS`, `BPR`, `EN` along its diffusion, so `BP` lies on column 13 and `BPR` on column 15, under the units' pads, and the n and p rows meet straight across on li1 at `IN`, `VSS` and `EN`. They stand in a subcell of their own. The routing is a fixed list of contacts, met1 runs and met2 straps on tracks in `blocks/column16/cim_row.tcl`, which checks that the switch rows put every net where the list expects it.
 
-`WBL`, `WBLB`, `EN`, `TH` and `THB` cross the row straight on met2 at columns 2, 6, 17, 7 and 14. `WWL` and `IN` come in on met1 at the left edge, the plates leave on met2 under the units' pads, and `VDD` and `VSS` run on met1 along the top and bottom edges. Columns 1, 3, 4, 8, 18 and 19 hold no met2 of the row's own, for the other three groups' `TH` and `THB` lines. The rails lie on the row's edges, so that the column can stack every other row upside down and share each rail.
+`WBL`, `WBLB`, `EN`, `TH` and `THB` cross the row straight on met2 at columns 2, 6, 17, 7 and 14. `WWL` and `IN` come in on met1 at the left edge, the plates leave on met2 under the units' pads, and `VDD` and `VSS` run on met1 along the top and bottom edges. Columns 1, 3, 4, 8, 9, 16, 18 and 19 hold no met2 of the row's own, for the other three groups' `TH` and `THB` lines. The rails lie on the row's edges, so that the column can stack every other row upside down and share each rail.
 
-Since the rails and their contacts stand half outside the boundary, the drawn extent of either row is 9.2 um by 6.78 um, 62.38 um2, and the area figure of sign-off, which reads the drawn extent, misses the row's goal. A row takes its boundary in the column, because the rows above and below share those halves. `checks/footprint.tcl`, run by `make check` on both rows, holds the boundary to the row's area goal in `signoff/column16.toml` and fails any shape that crosses the left or right edge, or crosses the top or bottom edge where the row's own shapes of its layer do not mirror the part outside. A flipped neighbour's copy of that part then lies on the row's own metal. The check judges each row against itself, so a plain row under a mirrored one relies on both having the same edges, and every shape within 0.2 um of either edge is the same in both rows.
+Since the rails and their contacts stand half outside the boundary, the drawn extent of either row is 9.2 um by 6.69 um, 61.55 um2, and the area figure of sign-off, which reads the drawn extent, misses the row's goal. A row takes its boundary in the column, because the rows above and below share those halves. `checks/footprint.tcl`, run by `make check` on both rows, holds the boundary to the row's area goal in `signoff/column16.toml` and fails any shape that crosses the left or right edge, or crosses the top or bottom edge where the row's own shapes of its layer do not mirror the part outside. A flipped neighbour's copy of that part then lies on the row's own metal. The check judges each row against itself, so a plain row under a mirrored one relies on both having the same edges, and every shape within 0.2 um of either edge is the same in both rows.
 
 `cim_row_mirror` is the row for rows 4 to 11, under a `REF` unit on the left and a `TOP` unit on the right. Every pin but the plates keeps its place. In the plain row `BPR` meets its pad on column 15 and `BP` crosses to column 5. In the mirrored row `BP` meets the `TOP` unit's pad on column 13 and `BPR` crosses to column 5.
 
@@ -58,45 +58,80 @@ The datasheet gives the row's wordline pulses as below, and the row's benches ap
 
 ### Benches
 
-Each bench instantiates one row, and sign-off runs it on the extracted row.
+The `snm`, `write` and `read` benches instantiate one row, and the `drive` bench sixteen rows, rows 4 to 11 mirrored, on the `EN` driver and a seventeenth row alone. Sign-off runs them on the extracted cells. Every column bench drives each `IN` from a pulse source through 2 kOhm with 100 ps edges, standing for the array's row driver, and the benches where `IN` stays low hold it low through the same 2 kOhm.
 
 | bench | what it applies | figures |
 |---|---|---|
 | `snm` | `WWL` low and both bitlines at `VDD`, a dc sweep of `W` reading `WB` and then of `WB` reading `W`, on the one latch, and the same two curves swept along the rotated axis | `hold_snm_mv` by rotated axes, `snm_square_mv` and `snm_method_difference_mv` from `scripts/snm_square.py` |
 | `write` | from a forced `W` = 1 a write of 0 and then of 1, and from a forced `W` = 0 a write of 1 and then of 0, each bitline driven through 1 kOhm | `failed_writes` |
 | `read` | reads of a stored 0 and a stored 1 from precharged, floating bitlines | `read_flips`, `bitline_split_mv` |
-| `drive` | a write of `W` = 1 with `TH` = 1 and then of `W` = 0 with `TH` = 0, each followed by `IN` and `EN` rising, with 19.8 fF for the unit and 1 fF of wiring on each plate | `settle_error_lsb` |
+| `drive` | a write of `W` = 1 with `TH` = 1 and then of `W` = 0 with `TH` = 0 into every row, each followed by every `IN` and the column's `EN` rising, with 19.8 fF for the unit and 1 fF of wiring on each plate | `settle_error_lsb`, the worst row of each plate, and `row_energy_fj`, `en_driver_energy_fj` and `en_driver_units_energy_fj` |
 
-Every bitline carries 24 fF for the other 15 rows, which `benches/write.sp` estimates from the access device's drain and a met2 bitline over the 6.46 um pitch. A write or read is judged 2 ns after `WWL` falls and fails when `W` or `WB` is more than 10 % of `VDD` from its rail.
+In the `write` and `read` benches every bitline carries 24 fF for the other 15 rows, which `benches/write.sp` estimates from the access device's drain and a met2 bitline over the 6.46 um pitch. The `drive` bench writes its seventeen rows at once from bitline drivers of 100 Ohm, since seventeen latches pull against a 1 kOhm driver by more than a write can take. A write or read is judged 2 ns after `WWL` falls and fails when `W` or `WB` is more than 10 % of `VDD` from its rail.
 
-The `drive` bench reads each plate 3 ns after the edge and takes its value 15 ns after it as final. It counts each row's error dV as if all sixteen rows of a plate erred alike. Such an error moves the plate by 16 dV Cu / (16 Cu + Cp), and 1 LSB is VDD Cu / (16 Cu + Cp), so the error is 16 dV / VDD in LSB, whatever Cp is.
+The `drive` bench reads each plate 3 ns after the edge and takes its value 15 ns after it as final. The `TOP` path is `IN` through its 2 kOhm and the row's gate pair onto one unit, and the `REF` path the `EN` pin through the extracted `en_driver` and sixteen rows' gate pairs onto their units. It counts each row's error dV as if all sixteen rows of a plate erred alike. Such an error moves the plate by 16 dV Cu / (16 Cu + Cp), and 1 LSB is VDD Cu / (16 Cu + Cp), so the error is 16 dV / VDD in LSB, whatever Cp is.
 
-The `snm` deck computes the hold SNM by Seevinck's rotated axes. In axes turned by 45 degrees, u = (W - WB) / sqrt(2) and v = (W + WB) / sqrt(2), the largest distance in v between the two curves in each lobe is the diagonal of that lobe's largest square. The deck sweeps u itself, forcing `W` to `WB` + sqrt(2) u for one curve and `WB` to `W` - sqrt(2) u for the other, so that both curves are solved at the same u and the distance is a difference of two vectors. The sweep steps by 1 mV of `W` - `WB`, so a corner of either curve on whole millivolts falls on a point. `scripts/snm_square.py` reads the deck's plain sweeps of `W` and of `WB` and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
+The `snm` deck computes the hold SNM by Seevinck's rotated axes. In axes turned by 45 degrees, u = (W - WB) / sqrt(2) and v = (W + WB) / sqrt(2), the largest distance in v between the two curves in each lobe is the diagonal of that lobe's largest square. The deck sweeps u itself, forcing `W` to `WB` + sqrt(2) u for one curve and `WB` to `W` - sqrt(2) u for the other, so that both curves are solved at the same u and the distance is a difference of two vectors. A sweep at 10 mV of `W` - `WB` finds each lobe's widest point, and a sweep at 1 mV over two of those steps either side of it reads the distance there, so a corner of either curve on whole millivolts falls on a point. A lobe whose distance had two peaks within that resolution could be read up to a coarse step's slope low, which a smooth butterfly does not show. `scripts/snm_square.py` reads the deck's plain sweeps of `W` and of `WB` and searches a 0.5 mV grid for the largest square of grid points that lies wholly between the curves in each lobe, without rotating. Since it checks every point of a square, it does not assume where the square touches the curves. Its grid sets its resolution, so it reads up to one grid step low. `tests/snm_square.test.tcl` tests the script on a hand case of straight-line inverters with lobes of 410 mV and 310 mV, and `tests/row_benches.test.tcl` runs all four decks on stand-in rows whose figures follow by hand, that case among them.
 
 ### Results
 
-All figures come from `signoff run signoff/column16.toml` on the extracted row, with 23.45 fF of wiring in `cim_row` and 23.6 fF in `cim_row_mirror`. Each corner runs the same 30 fixed-seed mismatch samples. The benches run on `cim_row`, and the mirrored row differs from it only in the wiring of its plates.
+All figures come from `signoff run signoff/column16.toml` on the extracted rows, with 19.02 fF of wiring in `cim_row` and 19.15 fF in `cim_row_mirror`, and the extracted `en_driver`, on commit COMMIT_17. Each corner runs the same 30 fixed-seed mismatch samples. The one-row benches run on `cim_row`, and the mirrored row differs from it only in the wiring of its plates.
 
 | row | figure | corners | result | bound |
 |---|---|---|---|---|
-| `hold_snm` | least hold SNM by rotated axes | all five | 607.7 mV at ss_hot | at least 300 mV |
+| `hold_snm` | least hold SNM by rotated axes | all five | 591.4 mV at ss_hot | at least 300 mV |
 | `snm_methods` | square search minus rotated axes | tt | -0.5 mV to 0 mV | within 5 mV |
 | `write` | failed writes | ss_cold, ff_hot | 0 in every sample | 0 |
 | `read_keep` | reads that flip the cell | ff_cold, ss_hot | 0 in every sample | 0 |
-| `read_split` | least bitline split | ff_cold, ss_hot | 1628.9 mV at ss_hot | at least 100 mV |
-| `drive_settle` | plate error 3 ns after the edge | ss_cold | 0.012 LSB | at most 0.1 LSB |
+| `read_split` | least bitline split | ff_cold, ss_hot | 1628.5 mV at ss_hot | at least 100 mV |
+| `drive_settle` | worst plate error 3 ns after the edge | ss_cold, ss_hot | 0.039 LSB at ss_cold, `REF` | at most 0.1 LSB |
+| `row_energy` | energy of one row a cycle, both plates switching | tt | 141.3 fJ | stretch |
 
-The hold SNM over the 30 samples of each corner is below.
+The worst `TOP` plate erred by 0.0002 LSB at ss_cold and the worst `REF` plate by 0.039 LSB, and 0.0001 LSB and 0.022 LSB at ss_hot. The hold SNM over the 30 samples of each corner is below.
 
 | corner | least | mean |
 |---|---|---|
-| tt | 656.0 mV | 728.4 mV |
-| ss_cold | 640.3 mV | 707.0 mV |
-| ss_hot | 607.7 mV | 664.3 mV |
-| ff_cold | 691.9 mV | 775.1 mV |
-| ff_hot | 614.8 mV | 689.5 mV |
+| tt | 636.8 mV | 727.6 mV |
+| ss_cold | 615.7 mV | 705.1 mV |
+| ss_hot | 591.4 mV | 663.9 mV |
+| ff_cold | 671.6 mV | 774.3 mV |
+| ff_hot | 597.6 mV | 689.0 mV |
 
 Every read discharges the bitline of the 0 side fully within the read time, so the split is close to `VDD` at both corners. At ff_cold the low bitline reads -26 mV and the high one 1.982 V at the falling `WWL` edge, which the wordline couples into both bitlines.
+
+### Energy
+
+The row draws its plates' charge from `IN` and from the `EN` line, and nothing from `VDD` but leakage. In the `drive` bench at tt a row with `W` = 1 and `TH` = 1, both plates on 20.8 fF and its `EN` driven like `IN` through 2 kOhm, takes 141.3 fJ a cycle: 73.8 fJ from `IN`, 67.5 fJ from `EN` and -0.02 fJ from `VDD`. The row of the buffered design took 205.9 fJ from `VDD` with 20 fF on each plate, 76.4 fJ of it with the plates unloaded, of which 46.7 fJ went into its two buffers.
+
+We compared the figure once with a hand sum of C VDD^2 over the row's switched nodes, the plates with their units and the two inputs, with the wiring capacitance to the static nets from the extracted `cim_row`. The junctions of the gate pairs are left out.
+
+| node | unit and bench wiring | extracted wiring | C VDD^2 at 1.8 V |
+|---|---|---|---|
+| `BP` with `IN` | 20.8 fF | 2.58 fF and 1.88 fF | 81.8 fJ |
+| `BPR` with `EN` | 20.8 fF | 1.07 fF and 0.99 fF | 74.1 fJ |
+
+The sum is 155.9 fJ, and the simulated cycle 9 % below it, 73.8 fJ against 81.8 fJ on the `IN` side and 67.5 fJ against 74.1 fJ on the `EN` side. A hand sum counts every charge as moved by a step. The bench's 100 ps edges drive the plates through 2 kOhm and the gate pair, so on the falling edge the sources take back part of the charge while their voltage is still up.
+
+## EN driver
+
+`en_driver` drives the `EN` line from the column's `EN` pin, so that the `REF` unit of every row where `TH` is 1 charges as the `TOP` units do. Its schematic is `blocks/column16/en_driver.spice` and its generator `blocks/column16/en_driver.tcl`. Two inverters share one n and one p diffusion row of the `switch` primitive, the first of one finger and the second of ten, each finger 0.42/0.15 n and 1.68/0.15 p, with an off dummy at each row end. The cell is 7.36 um by 8.84 um, within the row's 9.2 um.
+
+| port | direction | function |
+|---|---|---|
+| `EN` | input | the column's `EN` pin |
+| `LINE` | output | the `EN` line, to every row's `EN` |
+| `VDD`, `VSS` | supply | 1.8 V nominal |
+
+The line carries sixteen units with their gate pairs and wiring, about 350 fF when every `TH` is 1. The p fingers set the settling, since near `VDD` only the gate pair's pfet and the driver's pfets conduct. Second stages of eight fingers at 0.84 um p and 1.26 um p left the `REF` plates 0.74 LSB and 0.19 LSB from final 3 ns after the edge at ss_cold, eight at 1.68 um 0.070 LSB and ten 0.039 LSB. We kept ten for the margin that the column's longer wiring will take.
+
+| figure | corner | result |
+|---|---|---|
+| worst `REF` plate error 3 ns after the edge, sixteen rows | ss_cold | 0.039 LSB |
+| the same | ss_hot | 0.022 LSB |
+| energy a cycle with `TH` = 0, the driver, the line and the gate pairs (`en_driver_energy`) | tt | 327.9 fJ |
+| energy a cycle with every `TH` = 1, sixteen `REF` units as well (`en_driver_units_energy`) | tt | 1582.3 fJ |
+
+The plan's budget gives the `EN` line and its driver 0.15 pJ, and the driver takes twice that. Its 327.9 fJ are 101 fF switched at 1.8 V, of which the extraction gives 15.8 fF to the sixteen rows' `EN` wiring. The rest is the gate pairs' junctions and the driver's own gates and drains, which its settling needs. The energy row of the column will show whether the budget's other shares leave room for it.
 
 ## Cap array
 

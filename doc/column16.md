@@ -75,7 +75,7 @@ The `snm` deck computes the hold SNM by Seevinck's rotated axes. In axes turned 
 
 ### Results
 
-All figures come from `signoff run signoff/column16.toml` on the extracted rows, with 19.02 fF of wiring in `cim_row` and 19.15 fF in `cim_row_mirror`, and the extracted `en_driver`, on commit COMMIT_17. Each corner runs the same 30 fixed-seed mismatch samples. The one-row benches run on `cim_row`, and the mirrored row differs from it only in the wiring of its plates.
+All figures come from `signoff run signoff/column16.toml` on the extracted rows, with 19.02 fF of wiring in `cim_row` and 19.15 fF in `cim_row_mirror`, and the extracted `en_driver`, on commit dd28559. Each corner runs the same 30 fixed-seed mismatch samples. The one-row benches run on `cim_row`, and the mirrored row differs from it only in the wiring of its plates.
 
 | row | figure | corners | result | bound |
 |---|---|---|---|---|

@@ -154,28 +154,28 @@ The plan's third round measured the built cells against its budgets, with a stan
      - medium
      - The bisection runs after a decision of 1 and after a decision of 0, and each sample's worse figure counts.
      - A bench test that prints both histories and picks the worse in either order.
-     - not yet
+     - bench test yes, the comparator's run of both histories yes
 
    * - 18
      - The extracted comparator's systematic offset of -4.4 mV at m = 2 is -1.7 mV with ideal input sources, so 2.7 mV is kickback through uneven wiring into the floating inputs.
      - medium
      - Each differential pair is drawn and routed so that its two halves see the same wiring, off end fingers included.
      - A project row ``offset_systematic`` holds the nominal trip point within 1.5 mV at tt, both histories and both common modes.
-     - not yet
+     - row yes, unmet at -7.18 mV
 
    * - 19
      - A mirror about the vertical axis maps the ABBA over BAAB input pair onto itself, so a rule of mirror symmetry cannot be met, and nothing checked symmetry.
      - high
      - The input pair and its ``P`` and ``Q`` taps are point-symmetric about the pair's centre, the cross pairs are ABAB over BABA, off end fingers come in pairs, and a check on the extracted comparator holds each matched net's capacitance and coupling to its twin within 2 % or 0.2 fF.
      - That check and the ``offset_systematic`` row.
-     - not yet
+     - check yes, unmet at 6.56 on today's comparator
 
    * - 20
      - With one evaluation a step the search settles between the two histories' trip points, so the worse history is under-read by up to 2.9 mV at m = 3.
      - high
      - Two cycles a step, a priming cycle at +150 mV or -150 mV and then the test cycle, the worse history per sample, and the 60 mV case under both histories.
      - A bench test on a stand-in comparator whose trip point depends on its last decision by a known amount.
-     - not yet
+     - yes
 
    * - 21
      - The generator at four rows puts every ``TOP`` unit on one side and each ``REF`` group on one unit, up to 9.7 um off centre, so ``column4`` fails the centroid check.

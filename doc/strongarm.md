@@ -71,37 +71,52 @@ The `strongarm` bench (`benches/strongarm.sp`) drives the inputs from ideal sour
 
 One transient of about 6 s covers all of it. The idle spells pass in steps of up to 1 us, and sources that drive nothing place time points 10 ps to 50 ps apart through every evaluation and the precharge after it. Without them the steps grown during the idle spells rang through the decisions. The 1 us delay read 9 % short, and in 47 of 120 mismatch samples a priming evaluation left `OUT` where it was. With them, the primed and 1 us delays lie within 0.2 % of a run with steps of at most 5 ps, and the 1 ms delay does not move when the idle steps are cut to 10 ns.
 
-The `offset` bench finds the trip point by bisection, and its `known_shift_mv` repeats the search with a known 60 mV in series with `INP`. Each step is one evaluation from the operating point, where `OUT` is high in most samples, and it ends once one of `XN` and `XP` has fallen within 10 % of `VSS` with the other above `VDD`/2, 0.4 ns before `OUT` is read. The time step stays at most 20 ps through the evaluation. In probes outside sign-off, on the nominal netlist and five mismatch draws at tt, larger steps or breakpoints every 20 ps moved the trip point at m = 3 by up to 1.2 mV, while 10 ps steps moved it by 0.3 mV in one draw and not at all in the others.
+The `offset` bench finds the trip point by bisection over +-150 mV in ten halvings, at the m = 2 and the m = 3 common modes and at m = 2 with a known 60 mV in series with `INP`, and runs each search once after a decision of 1 and once after a decision of 0. Each step is two evaluations in the column's rhythm, each after `EVAL` has been low for 5.5 ns. The priming one holds the inputs on their sources at +150 mV or -150 mV and forces the wanted decision. For the test one, `RST` charges the floating inputs to the step's level until 3.5 ns before `EVAL` rises. An evaluation ends once one of `XN` and `XP` has fallen within 10 % of `VSS` with the other above `VDD`/2, and `OUT` is read 0.4 ns later, or 4.8 ns after `EVAL` at the latest. A search is one transient, which the control block stops at every edge and reading, and whose sources it sets between stops.
 
-Starting each step from the operating point is not the state of a column that evaluates every 12 ns. An evaluation leaves the common source `S` near `VSS`, and `S` recovers only through the input pair's subthreshold current, to 0.37 V 4.5 ns after `EVAL` falls against 0.69 V at the operating point. We probed this on the nominal extracted netlist at tt, outside sign-off, with 14 halvings a search.
+| figure | what it is |
+|---|---|
+| `offset_after_1_mv`, `offset_after_0_mv` | the trip point at m = 2 after a decision of 1 and of 0 |
+| `offset_m3_after_1_mv`, `offset_m3_after_0_mv` | the same at m = 3 |
+| `known_shift_after_1_mv`, `known_shift_after_0_mv` | the trip point at m = 2 less that with 60 mV in series with `INP`, under each history |
+| `offset_mv`, `offset_m3_mv` | the history farther from zero, which the `offset` and `offset_m3` rows take over the samples |
+| `known_shift_mv` | the history farther from 60 mV |
+| `trip_worst_mv` | the farthest of the four trip points from zero, which the `offset_systematic` row holds on the nominal netlist |
+
+The time step is left to the truncation error with trtol = 1 and at most 200 ps. On the nominal netlist and one mismatch draw at tt, every trip point read within one halving, 0.29 mV, of a run with steps of at most 10 ps, and each known shift, the difference of two searches, within two. trtol = 3 and 7 moved some trip points by up to 2 mV. `tests/offset_bench.test.tcl` runs the deck on stand-in comparators whose trip points follow by hand: one with no history, two whose trip point moves by 1.5 mV with the last decision so that each history is the worse in turn, and ones that decide late, never, or with both X nodes falling first.
+
+A bench that starts each step from the operating point reads another figure. An evaluation leaves the common source `S` near `VSS`, and `S` recovers only through the input pair's subthreshold current, to 0.37 V 4.5 ns after `EVAL` falls against 0.69 V at the operating point. We probed this on the nominal extracted netlist at tt, outside sign-off, with 14 halvings a search and one history.
 
 | state before the test evaluation | trip point at m = 2 | at m = 3 |
 |---|---|---|
-| operating point, as the bench | -4.42 mV | -8.01 mV |
+| operating point | -4.42 mV | -8.01 mV |
 | an evaluation at +150 mV, `EVAL` low for 4.5 ns | -3.52 mV | -4.68 mV |
 | the same, `EVAL` low for 53 ns | -3.52 mV | -7.04 mV |
 | the same, `EVAL` low for 203 ns | -4.11 mV | -7.04 mV |
 
-With 10 halvings, holding `S` at 0.37 V in the operating point alone moved the figures from -4.54 mV and -8.06 mV to -3.96 mV and -7.47 mV. A bench with a priming evaluation a step therefore reads another figure than this one, by up to 3.3 mV at m = 3.
+With 10 halvings, holding `S` at 0.37 V in the operating point alone moved the figures from -4.54 mV and -8.06 mV to -3.96 mV and -7.47 mV.
+
+The `symmetry` bench runs `scripts/symmetry.py` on the extracted netlist. It sums the wiring capacitance of `INP`, `INN`, `P`, `Q`, `XN` and `XP` and the couplings `INP`-`XN`, `INN`-`XP`, `INP`-`P` and `INN`-`Q`, and prints for each matched pair its difference over 2 % of the larger or 0.2 fF, whichever is larger. The `wiring_symmetry` row holds the worst of these to 1. `tests/symmetry.test.tcl` holds the script to stand-in extractions just inside and just past each bound, in both orders.
 
 ## Results
 
-From `signoff run signoff/column16.toml` on the extracted layout, each row at its own corners. An offset figure is the worse of the mean plus and minus 3 sigma over 30 fixed-seed samples.
+From `signoff run signoff/column16.toml` on commit b11e5ce, on the extracted layout, each row at its own corners. An offset figure is the worse of the mean plus and minus 3 sigma over 30 fixed-seed samples, each sample taken under its worse decision history.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| `offset`, m = 2 (mV) | within 30 | -14.6 | -13.9 | | -15.4 |
-| `offset_m3`, m = 3 (mV) | within 30 | -23.2 | -18.3 | | -26.3 |
-| `decision_delay` (ns) | at most 2 | | 1.929 | 1.408 | |
-| `idle_delay` (%) | at most 110 | | 101.4 | 102.6 | |
-| `known_shift` (mV) | 59 to 61, at all five corners | 60.06 to 60.35 | | | |
-| `comparator_energy` (fJ) | stretch | 509.9 | | | |
-| `standby_current` (nA) | stretch | 0.125 | | | 25.3 |
-| `strongarm.area_um2` | goal, at most 300 | 752.9 | | | |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `offset`, m = 2 (mV) | within 30 | -15.7 | -16.0 | | | -16.6 |
+| `offset_m3`, m = 3 (mV) | within 30 | -25.5 | -22.1 | | | -28.9 |
+| `offset_systematic` (mV) | within 1.5 | -7.18 | | | | |
+| `known_shift` (mV) | 59 to 61 | 60.35 | 59.47 | 60.06 | 59.18 | 60.35 |
+| `wiring_symmetry` | at most 1 | 6.56 | | | | |
+| `decision_delay` (ns) | at most 2 | | 1.929 | 1.408 | | |
+| `idle_delay` (%) | at most 110 | | 101.4 | 102.6 | | |
+| `comparator_energy` (fJ) | at most 250, goal 150 | 509.9 | | | | |
+| `standby_current` (nA) | stretch | 0.125 | | | | 25.3 |
+| `strongarm.area_um2` | goal, at most 300 | 752.9 | | | | |
 
-Every row is met but the area goal, which stands in `signoff/pending`. The `offset_double_w` fault draws the `INP` device at 4.04 um, double W rounded up to a width whose gates the dense row can centre on the other device's. It moves the offset to -58.1 mV at ff_hot and fails the `offset` row.
+The comparator is 26.68 um wide against the row's 9.2 um. `offset_systematic`, `wiring_symmetry`, `comparator_energy` and the area and energy goals are missed and stand in `signoff/pending`. The `offset_double_w` fault draws the `INP` device at 4.04 um, double W rounded up to a width whose gates the dense row can centre on the other device's. It moves the offset to -62.1 mV at ff_hot and fails the `offset` row.
 
-- The offset carries a systematic part of -4 mV at m = 2 and -8 mV at m = 3 at tt (see the statistics below), which the schematic does not show. The router lays the two nets of each differential pair apart, and the extraction gives `INN` 1.48 fF to `XP` against 0.17 fF from `INP` to `XN`, and `P` 1.1 fF more than `Q`. Routing the pairs alike would take the mean back to the schematic's.
+- The offset carries a systematic part, -3.96 mV after a decision of 1 and -2.49 mV after 0 at m = 2 on the nominal netlist at tt, and -7.18 mV and -4.25 mV at m = 3, which the schematic does not show. The router lays the two nets of each differential pair apart, and the extraction gives `INN` 1.48 fF to `XP` against 0.17 fF from `INP` to `XN`, and `P` 1.1 fF more than `Q`.
 - Under mismatch the delay at ss_cold spreads to 2.04 ns at its slowest of 60 samples, while the row is judged on the nominal netlist at 1.93 ns.
 - On the extracted layout the cycle takes 510 fJ at tt against 351 fJ on the schematic, the difference being the wiring of `XN`, `XP`, `P` and `Q`, 11 fF to 19 fF each.
 
@@ -126,19 +141,19 @@ The sum is 189.2 fC, or 340.6 fJ at 1.8 V, 2.3 % below the simulated share. The 
 
 <!-- comparator-stats: from here to the closing mark, written by make comparator-stats -->
 Seeds 1 to 60 at tt and ss_cold, on the extracted netlist,
-from `make comparator-stats` (29 min with 4 runs at a time).
+from `make comparator-stats` (13 min with 4 runs at a time).
 
 | figure | corner | mean | sigma | least | greatest |
 |---|---|---|---|---|---|
-| offset at m = 2 (mV) | tt | -4.47 | 3.54 | -11.57 | 2.20 |
-| offset at m = 2 (mV) | ss_cold | -3.05 | 3.56 | -10.69 | 4.25 |
-| offset at m = 3 (mV) | tt | -8.09 | 5.41 | -19.48 | 2.20 |
-| offset at m = 3 (mV) | ss_cold | -4.68 | 4.68 | -13.92 | 3.37 |
+| offset at m = 2 (mV) | tt | -3.75 | 3.85 | -10.99 | 3.96 |
+| offset at m = 2 (mV) | ss_cold | -3.54 | 4.11 | -11.28 | 5.13 |
+| offset at m = 3 (mV) | tt | -7.42 | 5.67 | -18.90 | 5.13 |
+| offset at m = 3 (mV) | ss_cold | -5.70 | 5.29 | -16.26 | 4.25 |
 | delay (ns) | tt | 0.891 | 0.014 | 0.864 | 0.925 |
 | delay (ns) | ss_cold | 1.932 | 0.046 | 1.841 | 2.042 |
 
 The sign-off draws seeds 1 to 30, so its sigma at tt comes from the same runs.
 
-- offset at m = 2: 3.57 mV over seeds 1 to 30 against 3.54 mV over all 60, within the sampling spread.
-- offset at m = 3: 5.72 mV over seeds 1 to 30 against 5.41 mV over all 60, within the sampling spread.
+- offset at m = 2: 3.83 mV over seeds 1 to 30 against 3.85 mV over all 60, within the sampling spread.
+- offset at m = 3: 6.14 mV over seeds 1 to 30 against 5.67 mV over all 60, within the sampling spread.
 <!-- comparator-stats end -->

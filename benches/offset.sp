@@ -46,7 +46,8 @@ xdut inp inn eval pd out vdd vss strongarm
 * An evaluation ends once one of XN and XP has fallen within 10 % of VSS with the other above VDD/2,
 * and OUT is read 0.4 ns later, when the SR latch has followed, or 4.8 ns after EVAL at the latest.
 * The time step is left to the truncation error with trtol = 1, at most 200 ps. On the first layout's
-* extracted comparator this read every trip point within one halving of a run with 10 ps steps.
+* extracted comparator, nominal and one sample at tt, this read every trip point within one halving of
+* a run with 10 ps steps, and each known shift within two.
 *
 * Each sample's figure at a common mode is the worse of its two histories, the one farther from zero,
 * and the known shift the one farther from 60 mV. trip_worst_mv is the farthest of the four trip
@@ -64,7 +65,8 @@ set half_volts = "$&half"
 set rail_volts = "$&rail"
 destroy op1
 
-* A stop met at the last time point of a run stays pending, so the run is long enough never to end.
+* All six searches are one transient, which stops at every edge and reading. A stop met at the last
+* time point of a run stays pending, so the run is long enough never to end.
 let span = 2e-6
 let now = 0
 let found = vector(6) * 0

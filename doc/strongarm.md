@@ -71,7 +71,7 @@ The `strongarm` bench (`benches/strongarm.sp`) drives the inputs from ideal sour
 
 One transient of about 6 s covers all of it. The idle spells pass in steps of up to 1 us, and sources that drive nothing place time points 10 ps to 50 ps apart through every evaluation and the precharge after it. Without them the steps grown during the idle spells rang through the decisions. The 1 us delay read 9 % short, and in 47 of 120 mismatch samples a priming evaluation left `OUT` where it was. With them, the primed and 1 us delays lie within 0.2 % of a run with steps of at most 5 ps, and the 1 ms delay does not move when the idle steps are cut to 10 ns.
 
-The `offset` bench finds the trip point by bisection over +-150 mV in ten halvings, at the m = 2 and the m = 3 common modes and at m = 2 with a known 60 mV in series with `INP`, and runs each search once after a decision of 1 and once after a decision of 0. Each step is two evaluations in the column's rhythm, each after `EVAL` has been low for 5.5 ns. The priming one holds the inputs on their sources at +150 mV or -150 mV and forces the wanted decision. For the test one, `RST` charges the floating inputs to the step's level until 3.5 ns before `EVAL` rises. An evaluation ends once one of `XN` and `XP` has fallen within 10 % of `VSS` with the other above `VDD`/2, and `OUT` is read 0.4 ns later, or 4.8 ns after `EVAL` at the latest. A search is one transient, which the control block stops at every edge and reading, and whose sources it sets between stops.
+The `offset` bench finds the trip point by bisection over +-150 mV in ten halvings, at the m = 2 and the m = 3 common modes and at m = 2 with a known 60 mV in series with `INP`, and runs each search once after a decision of 1 and once after a decision of 0. Each step is two evaluations in the column's rhythm, each after `EVAL` has been low for 5.5 ns. The priming one holds the inputs on their sources at +150 mV or -150 mV and forces the wanted decision. For the test one, `RST` charges the floating inputs to the step's level until 3.5 ns before `EVAL` rises. An evaluation ends once one of `XN` and `XP` has fallen within 10 % of `VSS` with the other above `VDD`/2, and `OUT` is read 0.4 ns later, or 4.8 ns after `EVAL` at the latest. All six searches are one transient, which the control block stops at every edge and reading, and whose sources it sets between stops.
 
 | figure | what it is |
 |---|---|

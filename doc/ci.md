@@ -1,19 +1,19 @@
 # CI time
 
-The plan gives CI 60 minutes on a two-core machine. `.ci/run` prints the wall time of each step, and the table below holds the last measured runs. Each ran on a fresh clone with an empty `HOME`, on this project's eight-core machine, once pinned with `taskset -c 0,1` and once on all eight cores.
+The plan gives CI 60 minutes on a two-core machine. `.ci/run` prints the wall time of each step, and the table below holds the last measured runs. Each ran on a fresh clone with an empty `HOME`, on this project's eight-core machine, pinned with `taskset -c 0,1` or on all eight cores.
 
 ## Steps
 
-| step | two cores | eight cores | plan's budget |
-|---|---|---|---|
-| views | 21 s | 20 s | 5 min with the install |
-| unit tests | 43 s | 45 s | 2 min |
-| layout checks | 14 s | 13 s | |
-| `signoff run signoff/primitives.toml` | 190 s | 90 s | 8 min |
-| `signoff run signoff/column16.toml` | 903 s | 232 s | 40 min |
-| whole `.ci/run` | 1174 s | 403 s | 60 min |
+| step | two cores | eight cores | two cores, two-history offset bench | plan's budget |
+|---|---|---|---|---|
+| views | 21 s | 20 s | 21 s | 5 min with the install |
+| unit tests | 43 s | 45 s | 49 s | 2 min |
+| layout checks | 14 s | 13 s | 15 s | |
+| `signoff run signoff/primitives.toml` | 190 s | 90 s | 209 s | 8 min |
+| `signoff run signoff/column16.toml` | 903 s | 232 s | 1641 s | 40 min |
+| whole `.ci/run` | 1174 s | 403 s | 1939 s | 60 min |
 
-Both runs are of commit 20964de. The column16 step ran 6451 s on two cores before the benches below were changed, in a run that shared its two cores with others for about 15 minutes.
+The first two columns are runs of commit 20964de, the third of commit 7e41d2f, after the `offset` bench began to prime every step under both decision histories (StrongARM comparator, Benches). A run of that bench takes about 12 s against 4.1 s before, and its 95 runs and the 90 of the `offset_double_w` fault bring the column16 step to 1641 s, past the 25 minutes that we hold it to so that the column's own benches fit. The column16 step ran 6451 s on two cores before the benches below were changed, in a run that shared its two cores with others for about 15 minutes.
 
 ## Benches
 

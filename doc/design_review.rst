@@ -68,7 +68,7 @@ Plan review
      - Separate benches summed to about 98 minutes of simulation on two cores.
      - high
      - One ``mac`` deck per corner, a 9-cycle offset bisection, a 4-row column for the pattern test, shared-diffusion rows, one ngspice thread.
-     - The CI log prints each step's wall time, and the note on CI time records a whole run on two cores, 1174 s with 903 s for the column16 step of the built cells. A timed column16 run with the column itself is recorded there once the column exists.
+     - The CI log prints each step's wall time, and the note on CI time records whole runs on two cores of the built cells, 1174 s with 903 s for the column16 step, and 1939 s with 1641 s once the offset bench primed every step under both decision histories. A timed column16 run with the column itself is recorded there once the column exists.
      - step times yes, column run not yet
    * - 10
      - The 16 fF parasitic budget on ``TOP`` gave 5.7 % gain error at cap low.

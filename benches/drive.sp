@@ -122,8 +122,9 @@ xlone wordline_lone en_lone th thb wwl wbl wblb vdd_lone vss plain_row
 * ENERGY
 * Each source's energy is the integral of the power it delivers over one cycle, from 0.5 ns before
 * the edge to 0.9 ns after the inputs fall, when the plates are back at VSS. The lone row takes its
-* energy from its supply, its IN and its EN, and prints each share. The EN driver takes its own from its supply and its EN
-* pin, in the first phase with every REF unit enabled and in the second with TH = 0.
+* energy from its supply, its IN and its EN, and prints each share. The EN driver takes its own from
+* its supply and its EN pin, in the first phase with every REF unit enabled and in the second with
+* TH = 0.
 .control
 tran 5p $&stop 0 20p
 let top = v(vdd)[0]

@@ -77,6 +77,9 @@ dc vu -$&span $&span $&coarse
 let vb = (v(w) + v(wb)) / sqrt(2)
 alter rrotate_wb = 1e15
 let gap = dc3.va - vb
+
+* The u of a lobe's widest point is the greatest of the masked u + 10, less 10, and the offset keeps
+* every masked u above the zeros that the mask leaves.
 let low_from = vecmax((gap >= vecmax(gap)) * (v(u) + 10)) - 10 - 2 * coarse
 let low_to = low_from + 4 * coarse
 let high_from = vecmax((gap <= vecmin(gap)) * (v(u) + 10)) - 10 - 2 * coarse

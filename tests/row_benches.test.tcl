@@ -63,4 +63,26 @@ gives row_benches/drive_plain_slow "top_settle_error_lsb = 3.862\nref_settle_err
     bench drive row_benches/drive_plain_slow $plates
 }
 
+# ENERGY
+# Stand-in rows whose plates charge from the row's supply through 10 kOhm switches, with 8 kOhm from
+# IN to VSS and 18 kOhm from EN through a switch that TH closes. Each 20.8 fF plate charged to 1 V
+# takes 20.8 fJ from the supply, so the lone row's supply gives 41.6 fJ. Its IN source drives 10 kOhm
+# and its EN source 20 kOhm, and the square of the pulse integrates to 15.967 ns V2, so 1596.7 fJ and
+# 798.3 fJ. The stand-in EN driver draws the line's current from its supply. With TH = 1 the line
+# carries sixteen loads of 18001 Ohm, 1125.06 Ohm, for a pulse of 16 ns V, so 14221.4 fJ, and with
+# TH = 0 none.
+set energies {
+    row_energy_fj %.1f row_supply_energy_fj %.1f row_in_energy_fj %.1f row_en_energy_fj %.1f
+    en_driver_units_energy_fj %.1f en_driver_energy_fj %.1f
+}
+gives row_benches/drive_energy [join {
+    "row_energy_fj = 2436.6" "row_supply_energy_fj = 41.6" "row_in_energy_fj = 1596.7" "row_en_energy_fj = 798.3"
+    "en_driver_units_energy_fj = 14221.4" "en_driver_energy_fj = 0.0"
+} \n] {bench drive row_benches/drive_energy $energies}
+
+
+# A stand-in without the EN driver, and one whose EN driver is never closed, stop ngspice.
+refuses row_benches/drive_no_driver "*unknown subckt: xdriver*" {bench drive row_benches/drive_no_driver $energies}
+refuses row_benches/drive_unterminated "*Mismatch of .subckt*" {bench drive row_benches/drive_unterminated $energies}
+
 puts done

@@ -112,6 +112,8 @@ We compared the figure once with a hand sum of C VDD^2 over the row's switched n
 
 The sum is 155.9 fJ, and the simulated cycle 9 % below it, 73.8 fJ against 81.8 fJ on the `IN` side and 67.5 fJ against 74.1 fJ on the `EN` side. A hand sum counts every charge as moved by a step. The bench's 100 ps edges drive the plates through 2 kOhm and the gate pair, so on the falling edge the sources take back part of the charge while their voltage is still up.
 
+`tests/row_benches.test.tcl` runs the `drive` deck on stand-in rows whose plates charge from their own supply and whose `IN` and `EN` carry resistive loads, so that each share of the row and of the `EN` driver follows by hand. It also expects ngspice to stop on a stand-in without the `EN` driver or with one left open.
+
 ## EN driver
 
 `en_driver` drives the `EN` line from the column's `EN` pin, so that the `REF` unit of every row where `TH` is 1 charges as the `TOP` units do. Its schematic is `blocks/column16/en_driver.spice` and its generator `blocks/column16/en_driver.tcl`. Two inverters share one n and one p diffusion row of the `switch` primitive, the first of one finger and the second of ten, each finger 0.42/0.15 n and 1.68/0.15 p, with an off dummy at each row end. The cell is 7.36 um by 8.84 um, within the row's 9.2 um.

@@ -95,7 +95,7 @@ A bench that starts each step from the operating point reads another figure. An 
 
 With 10 halvings, holding `S` at 0.37 V in the operating point alone moved the figures from -4.54 mV and -8.06 mV to -3.96 mV and -7.47 mV.
 
-The `symmetry` bench runs `scripts/symmetry.py` on the extracted netlist. It sums the wiring capacitance of `INP`, `INN`, `P`, `Q`, `XN` and `XP` and the couplings `INP`-`XN`, `INN`-`XP`, `INP`-`P` and `INN`-`Q`, and prints for each matched pair its difference over 2 % of the larger or 0.2 fF, whichever is larger. The `wiring_symmetry` row holds the worst of these to 1. `tests/symmetry.test.tcl` holds the script to stand-in extractions just inside and just past each bound, in both orders.
+The `symmetry` bench runs `scripts/symmetry.py` on the extracted netlist. It sums the wiring capacitance of `INP`, `INN`, `P`, `Q`, `XN` and `XP` and the couplings `INP`-`XN`, `INN`-`XP`, `INP`-`P` and `INN`-`Q`, and prints for each matched pair its difference over 2 % of the larger or 0.2 fF, whichever is larger. The `wiring_symmetry` row holds the worst of these to 1. `tests/symmetry.test.tcl` holds the script to stand-in extractions just inside and just past each bound, in both orders. On the extraction of the CI run of commit 074e62e at tt, ngspice ac analyses of the same wiring resistors and capacitors, at 1 MHz with every other net grounded, gave 6.3413 fF on `INP`, 1.4822 fF from `INN` to `XP` and 0.1694 fF from `INP` to `XN`, as the script printed. This probe ran outside sign-off and is not committed.
 
 ## Results
 

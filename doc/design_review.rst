@@ -234,7 +234,7 @@ Found in design
      - Row
    * - D1
      - The plan's Pelgrom estimate puts a pair of 2 um2 per side below 20 mV at 3 sigma. In the primitives sign-off run, on 100 samples at tt, the extracted reference pair, whose 1.0 um units are two fingers of 0.5 um, reaches 23.4 mV, and 21.5 mV on the dense rows.
-     - ``diffpair_w1`` draws the same area in 1.0 um fingers and stays within 17.6 mV, and 14.2 mV on the dense rows. The comparator's input pair takes fingers of at least 1.0 um.
+     - ``diffpair_w1`` draws the same area in 1.0 um fingers and meets the row (Primitives, Results). The comparator's input pair takes fingers of at least 1.0 um.
      - ``diffpair_random_offset``, pending, and ``diffpair_w1_random_offset``, met
    * - D2
      - The extracted comparator shows a systematic offset of -8 mV at m = 3 and tt that the schematic does not, since the block router lays the nets of each differential pair apart and couples ``INN`` to ``XP`` more than ``INP`` to ``XN``.

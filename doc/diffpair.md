@@ -30,15 +30,9 @@ Pins are on met2 at the top edge of the cell.
 
 ## Results
 
-Figures come from `signoff run signoff/primitives.toml` on the cells extracted with wire resistance and capacitance. The `diffpair_offset` bench holds the drains at `VDD`, draws 20 uA from each common source and sweeps the differential input at a common mode of `VDD/2`. The random rows take 100 fixed-seed mismatch samples at tt and judge the mean plus and minus 3 sigma.
+The `diffpair_offset` bench holds the drains at `VDD`, draws 20 uA from each common source and sweeps the differential input at a common mode of `VDD/2`. The random rows take 100 fixed-seed mismatch samples at tt and judge the mean plus and minus 3 sigma.
 
-| figure | `diffpair` | `diffpair_w1` | bound |
-|---|---|---|---|
-| DRC, LVS with device sizes, extraction, LEF | pass | pass | |
-| systematic input offset, worst of five corners | -0.50 uV at ss_hot | -1.01 uV at ff_hot | within 1 mV |
-| random input offset, mean minus and plus 3 sigma | -20.9 mV and 23.4 mV, missed | -17.6 mV and 15.0 mV | within 20 mV |
-
-The reference misses the plan's Pelgrom estimate of 20 mV and stays in `signoff/pending`. The comparator's input pair should use fingers of at least 1.0 um, as `diffpair_w1` does.
+Both instances pass DRC, LVS with device sizes, extraction and LEF. The Results of the Primitives note give their offset figures. `diffpair_w1` meets the random offset row. The reference misses the plan's Pelgrom estimate of 20 mV and stays in `signoff/pending`. The comparator's input pair should use fingers of at least 1.0 um, as `diffpair_w1` does.
 
 ## Sample count
 

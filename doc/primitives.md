@@ -79,7 +79,7 @@ A switch row keeps the subcircuit's order of fingers. A finger shares diffusion 
 
 ## Results
 
-All figures come from `signoff run signoff/primitives.toml`, on layouts extracted with wire resistance and capacitance, at the five locked corners unless a row says otherwise.
+All figures come from `signoff run signoff/primitives.toml` on commit b6b45c7, on layouts extracted with wire resistance and capacitance, at the five locked corners unless a row says otherwise.
 
 | cell | check or row | result | bound |
 |---|---|---|---|

@@ -6,6 +6,8 @@ Of the column's cells the comparator, `strongarm`, the cap array, `cap_array`, t
 
 The column follows the plan. Sixteen `cim_row` cells drive the bottom plates of their `TOP` and `REF` units, a StrongARM comparator decides `TOP` against `REF` on the rising edge of `EVAL`, and an SR latch holds `OUT`. The tail mirror's reference branch runs from `VDD` whenever `PD` is low, so the tail gate holds its bias between evaluations.
 
+The column decides with two or three `TH` bits set (m = 2 or 3). With none or one set the comparator makes no decision at any corner, and `OUT` keeps its last value.
+
 ## Row
 
 `cim_row` stores one weight and drives the bottom plates of the `TOP` and `REF` units above it. Its schematic is `blocks/column16/cim_row.spice`, written apart from the layout. A 6T latch, `latch6t`, holds the weight on `W` and `WB`, and `cim_drive` passes the input wordline `IN` onto `BP` and the `EN` line onto `BPR`. The row has no buffer of its own. `IN` is the array's wordline, driven by the row driver outside the column, and one `EN` driver at the foot of the stack drives the `EN` line of all sixteen rows.

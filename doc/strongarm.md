@@ -34,6 +34,8 @@ While `EVAL` is low, the precharge devices hold `P`, `Q`, `XN` and `XP` at `VDD`
 
 When `EVAL` rises, the tail discharges the common source `S`, and the input pair discharges `P` and `Q` at rates set by `INP` and `INN`. The cross pairs regenerate the difference until one of `XN` and `XP` reaches `VSS`. `XN` falling sets `OUT` to 1, and `XP` falling clears it.
 
+The comparator decides at the column's m = 2 and m = 3 common modes. At the m = 1 common mode, about 0.23 `VDD`, the input pair is off, and no decision is made at any corner, so `OUT` keeps its last value.
+
 With `PD` high the reference branch is off and the tail gate drifts down to where the leakage into it balances its own diode, 0.19 V at tt.
 
 ## Layout

@@ -36,7 +36,7 @@ When `EVAL` rises, the tail discharges the common source `S`, and the input pair
 
 The comparator decides at the column's m = 2 and m = 3 common modes. At the m = 1 common mode, about 0.23 `VDD`, the input pair is off, and no decision is made at any corner, so `OUT` keeps its last value.
 
-With `PD` high the reference branch is off and the tail gate drifts down to where the leakage into it balances its own diode, 0.19 V at tt.
+With `PD` high the reference branch is off and the tail gate drifts down to where the leakage into it balances its own diode, 0.19 V at tt. After `PD` falls the tail gate takes longer than one evaluation to regain its bias, so the first decision after standby is lost or slow and must be discarded. The next one is normal.
 
 ## Layout
 

@@ -38,7 +38,8 @@ veval eval 0 pwl(0 0
 + {timed_3} 0 {timed_3 + edge} {vdd} {timed_3 + high} {vdd} {timed_3 + high + edge} 0)
 
 * INPUTS
-* 1 LSB at 1.62 V about the m = 2 common mode, from ideal sources.
+* 1 LSB at 1.62 V about VDD/2, from ideal sources. VDD/2 lies above the column's m = 2 common mode of
+* about 0.45 VDD, where the decision is slower.
 vinp inp 0 pwl(0 {below}
 + {timed_1 - lead} {below} {timed_1 - lead + edge} {above} {prime_2 - lead} {above} {prime_2 - lead + edge} {below}
 + {timed_2 - lead} {below} {timed_2 - lead + edge} {above} {prime_3 - lead} {above} {prime_3 - lead + edge} {below}

@@ -241,7 +241,7 @@ Found in design
      - The offset rows are met at every corner, the worst at 26.3 mV at ff_hot and m = 3. Routing differential nets alike in ``stenmag::block`` would win the margin back.
      - ``offset``, ``offset_m3``, met
    * - D3
-     - The plan budgets 300 um2 and 0.19 pJ for the comparator. The extracted comparator that meets 2 ns at ss_cold takes 753 um2 and 0.51 pJ at tt, with a tail 31 times its 10 uA reference.
+     - The plan budgets 300 um2 and 0.19 pJ for the comparator. The extracted comparator that meets 2 ns at ss_cold at ``VDD``/2 takes 753 um2 and 0.51 pJ at tt, with a tail 31 times its 10 uA reference.
      - The area stays pending as the ``strongarm.area_um2`` goal. The energy leaves about 1 pJ of the 1.5 pJ row for the caps, drivers and latches, which the plan puts at 0.9 pJ.
      - ``strongarm.area_um2`` goal, pending; ``comparator_energy``, stretch
    * - D4

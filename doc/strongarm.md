@@ -15,7 +15,7 @@ The `strongarm` cell decides the column's `TOP` node against its `REF` node on t
 | tail reference, in series, gated by `PD` | `sa_switch`, p row | 6 | 0.42/0.15 |
 | SR latch of two NAND2 | `sa_latch`, `switch` | 4 n and 4 p | 0.42/0.15 |
 
-The mirror takes one W for each device, so that the tail carries 31 times the reference current in one row of five units. The output units are 3.4 um wider than the diode's, ten placement steps, so the diode rises by five steps and all gates centre on one line. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold after extraction. Each switch row also holds its off end fingers, which the table leaves out.
+The mirror takes one W for each device, so that the tail carries 31 times the reference current in one row of five units. The output units are 3.4 um wider than the diode's, ten placement steps, so the diode rises by five steps and all gates centre on one line. The tail gate then sits near 0.8 V, and the tail and its `EVAL` switch are wide enough that the decision meets 2 ns at ss_cold at `VDD`/2 after extraction. Each switch row also holds its off end fingers, which the table leaves out.
 
 ## Ports
 
@@ -53,7 +53,7 @@ The block draws no ring of its own. The plan asks for one p ring round the compa
 
 ## Benches
 
-The `strongarm` bench (`benches/strongarm.sp`) drives the inputs from ideal sources at 97 mV apart about `VDD`/2. That is 1 LSB at 1.62 V, at the m = 2 common mode. Each cycle holds `EVAL` low for 5.5 ns and high for 6.5 ns, and the inputs move 3 ns before `EVAL` rises. Every timed evaluation decides `OUT` rising and follows a priming evaluation that decided it falling.
+The `strongarm` bench (`benches/strongarm.sp`) drives the inputs from ideal sources at 97 mV apart about `VDD`/2, above the column's m = 2 common mode of about 0.45 `VDD`, and times `OUT` rising only. 97 mV is 1 LSB at 1.62 V. At the m = 2 common mode the decision is slower, and it misses 2 ns at ss_cold. Each cycle holds `EVAL` low for 5.5 ns and high for 6.5 ns, and the inputs move 3 ns before `EVAL` rises. Every timed evaluation decides `OUT` rising and follows a priming evaluation that decided it falling.
 
 | step | `EVAL` rises | inputs | figures |
 |---|---|---|---|
@@ -135,7 +135,7 @@ We checked the energy per decision once against a hand sum, on the schematic at 
 | `OUT` | 1.5 fF | 1.8 V | 2.7 fC |
 | tail reference | 9.99 uA for 12 ns | | 119.9 fC |
 
-The sum is 189.2 fC, or 340.6 fJ at 1.8 V, 2.3 % below the simulated share. The reference branch takes about a third of the energy, 216 fJ a cycle, against the plan's 86 fJ for a 4 uA reference. The wide tail needs six fingers in the reference stack to bias it fast enough for the 2 ns decision, and twelve fingers (5 uA) left 1.97 ns at ss_cold after extraction.
+The sum is 189.2 fC, or 340.6 fJ at 1.8 V, 2.3 % below the simulated share. The reference branch takes about a third of the energy, 216 fJ a cycle, against the plan's 86 fJ for a 4 uA reference. The wide tail needs six fingers in the reference stack to bias it fast enough for the 2 ns decision at `VDD`/2, and twelve fingers (5 uA) left 1.97 ns at ss_cold after extraction.
 
 ## Mismatch statistics
 

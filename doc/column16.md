@@ -137,7 +137,7 @@ The line carries sixteen units with their gate pairs and wiring, about 350 fF wh
 
 The units' share, the 1254.4 fJ between the two energy figures, compares with a hand sum of 16 x (20.8 fF + 1.07 fF of extracted `BPR` wiring) x (1.8 V)^2 = 1133.6 fJ, which leaves out the junctions of the gate pairs on `BPR` and reads 10 % low.
 
-The plan's budget gives the `EN` line and its driver 0.15 pJ, and the driver takes twice that. Its 327.9 fJ are 101 fF switched at 1.8 V, of which the extraction gives 15.8 fF to the sixteen rows' `EN` wiring. The rest is the gate pairs' junctions and the driver's own gates and drains, which its settling needs. The energy row of the column will show whether the budget's other shares leave room for it.
+The plan's budget gives the `EN` line and its driver 0.15 pJ, and the driver takes twice that. Its 327.9 fJ are 101 fF switched at 1.8 V, of which the extraction gives 15.8 fF to the sixteen rows' `EN` wiring. The rest is the gate pairs' junctions and the driver's own gates and drains, which its settling needs. With today's cells the column already exceeds the specification's 1.5 pJ.
 
 ## Cap array
 

@@ -264,3 +264,7 @@ Found in design
      - The offset bench starts every step from the operating point, where the comparator's common source ``S`` sits at 0.69 V. In a column that evaluates every 12 ns, ``S`` is back to 0.37 V at the next ``EVAL`` edge, and probes on the nominal extracted comparator at tt read the trip point 0.9 mV higher at m = 2 and 3.3 mV higher at m = 3 after a priming evaluation 4.5 ns before.
      - The offset bench of the comparator's next layout primes each step with an evaluation, as the plan's two-cycle bisection does, and so measures the state of the running column. The gap between the priming and the test evaluation is the column's, ``EVAL`` low for 5.5 ns.
      - ``offset``, ``offset_m3``, with the comparator's next layout
+   * - D9
+     - At the column's m = 2 common mode the built comparator misses 2 ns at ss_cold, and at m = 1 it never decides.
+     - The notes name the supported ``TH`` codes and the bench's common mode.
+     - ``decision_time``, pending
